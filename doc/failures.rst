@@ -1,0 +1,114 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix that
+stands in the netlist. Figures are from the schematic with estimated wire loads.
+
+VCO
+---
+
+Plain transmission-gate ring locked on the threshold knee
+   With the gates alone, the ring locked where the NMOS gate just turns on, and Kvco was 1.2 to
+   1.4 GHz/V. A 41 kOhm res_high_po path across each gate and a degenerated replica in the gate
+   drive brought Kvco to 650 to 715 MHz/V.
+
+Gate drive stopped tracking
+   A PMOS diode too small for the replica NMOS pushed the replica into triode, and vctrlb stopped
+   moving with vctrl. The diode and the replica were rebalanced.
+
+MOS weak paths loaded the ring
+   Weak paths made of an NMOS at vdd and a PMOS at ground added channel capacitance, moved lock to
+   1.16 to 1.46 V and stalled the floor. A poly resistor replaced them.
+
+Resistor values from w and l were off
+   The kit's res_high_po has an effective width and head resistance, so values worked out from the
+   sheet resistance were wrong. Each resistor was sized with a calibration deck.
+
+Ring too fast at the top of the range
+   Without a series resistor between each inverter and its gate, f at vctrl = vdd reached about
+   900 MHz at ss_cold, above the 667 MHz that the divider's timing allows. A 1.6 kOhm resistor in
+   series brought it to 644 MHz.
+
+Lock at ss_cold above 1.1 V
+   A gate-drive diode matched in width to the tuning PFETs put the ss_cold lock at 1.10 to 1.12 V.
+   The kit gives narrow PFET fingers a threshold 30 to 60 mV lower, least so at ss_cold, so the
+   diode was built from 0.42 um fingers and the lock moved to 1.066 V.
+
+Charge pump
+-----------
+
+Buffer offset
+   A five-transistor buffer left 5 to 15 mV of systematic offset between the dump node and vctrl,
+   from the drain-voltage mismatch of its load at about 35 dB of gain. It became a two-stage
+   amplifier whose output PMOS runs at the same current density as the loads.
+
+Buffer input range
+   Buffer loads at L = 1 um (PMOS threshold about 1.1 V at ss_cold) ended the input range near
+   1.1 V. The loads went to L = 0.25 um.
+
+Mirrors in triode at ss_cold
+   The NMOS mirrors sat in triode at ss_cold, and the cascode of the leg that feeds the PMOS
+   reference had under 0.1 V, so Iup was 1.25% low. The NMOS mirror moved to W/L 8/2.5 and the
+   PMOS bias resistor was trimmed.
+
+Charge held on the switch node
+   Wide PMOS cascodes on the switch node stored charge while both switches were off and released
+   it with a time constant near 0.3 ns, so up pulses lost about 18% of an edge time (-0.15 fC). The
+   output cascode was narrowed and the PMOS switch widened to 4 um. That moved the reference
+   cascode's drain, so a replica switch was added to the reference branch.
+
+Cascode density
+   Widening the NMOS leg cascode alone raised Iup by 2 to 5%, because its current density no
+   longer matched the reference cascode. It was put back.
+
+Switch-node spread under mismatch
+   Minimum NMOS switches moved the switch node by 20 mV (sigma) between states under mismatch,
+   giving 0.23 fC of charge spread. At W/L 2/0.3 the spread fell to 0.116 fC.
+
+Buffer stability with dn alone asserted
+   With a 25 uA output sink, only 5 uA was left in the buffer's output stage when dn alone was
+   asserted. The compensation zero moved into the right half-plane and the phase margin was 31
+   degrees. A 40 uA sink, about 8 kOhm of nulling resistance and eight output units restored 74 to
+   88 degrees in every steering state.
+
+PFD
+---
+
+Complementary outputs skewed across corners
+   An inverter against a transmission gate, both driving the pump's switches directly, gave 20 to
+   60 ps of skew between up and upb at ss_cold and ff_hot, because the gate's delay moves
+   differently from an inverter's. The pair was moved one stage back, in front of identical final
+   inverters, and the skew fell to 6 ps or less.
+
+Keeper across the complementary pair
+   Weak cross-coupled inverters across up and upb made the skew worse (13 to 34 ps), because the
+   rising output fights the keeper's NMOS. They were removed.
+
+Reset delay too long
+   The first reset chain gave 200 to 228 ps at tt. Only the edges that assert the reset were sized
+   up, which gave 176 ps at tt and 261 ps at ss_cold.
+
+Divider
+-------
+
+Set flip-flop too slow
+   A self-correcting Johnson counter with one gate on each path needs a set-type flip-flop
+   (dfstp_1), which is 0.5 ns slower from clock to output at ss_n40C_1v60 and failed setup. Every
+   flip-flop is reset-type (dfrtp_1), and the correction term before the first flop is an
+   inverter and an and-or-invert gate.
+
+Blackbox cells without directions
+   Yosys's check reported the flip-flop outputs as undriven, because the kit cells were read as
+   blackboxes without port directions. The Liberty file is now read with read_liberty -lib first.
+
+Testbenches
+-----------
+
+Measure results out of reach of the control block
+   .meas lines in the netlist printed their results, but the vectors were not available to the
+   control block after run, so the pump currents at lock came out empty. The measurements are made
+   with meas commands inside the control block.
+
+Parameters inside the control block
+   {vdd} is not substituted inside .control. Thresholds there are taken from v(vdd), and steering
+   states are set by sources in the netlist.

@@ -1,0 +1,131 @@
+.subckt pfd ref fb up upb dn dnb vdd vss
+
+* ref flip-flop, master
+* arm is set while ref is low, held while it is high and cleared by rst
+* minimum nmos, the master has half a reference period to arm
+mn_arm_ref arm_ref rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mn_armclk_ref arm_ref ref arm_mid_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mn_armhold_ref arm_mid_ref armb_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pmos twice the nmos, two in series
+mp_arm_ref arm_top_ref rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+mp_armclk_ref arm_ref ref arm_top_ref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+mp_armhold_ref arm_ref armb_ref arm_top_ref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum, feedback only
+mn_armb_ref armb_ref arm_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_armb_ref armb_ref arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ref flip-flop, slave
+* 1 um, three in series on the set edge
+mn_set_ref stateb_ref rstb set_mid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mn_setclk_ref set_mid_ref ref set_low_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mn_setarm_ref set_low_ref arm_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2.5 um, the clear edge is inside the reset loop
+mp_clear_ref stateb_ref rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* minimum, static hold of either state
+mn_sethold_ref set_mid_ref state_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_holdclk_ref hold_top_ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_holdarm_ref hold_top_ref arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_hold_ref stateb_ref state_ref hold_top_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 and 2 um, drives the nand, the output stage and the hold devices
+mn_state_ref state_ref stateb_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_state_ref state_ref stateb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fb flip-flop, master
+* arm is set while fb is low, held while it is high and cleared by rst
+* minimum nmos, the master has half a reference period to arm
+mn_arm_fb arm_fb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mn_armclk_fb arm_fb fb arm_mid_fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mn_armhold_fb arm_mid_fb armb_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pmos twice the nmos, two in series
+mp_arm_fb arm_top_fb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+mp_armclk_fb arm_fb fb arm_top_fb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+mp_armhold_fb arm_fb armb_fb arm_top_fb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum, feedback only
+mn_armb_fb armb_fb arm_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_armb_fb armb_fb arm_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fb flip-flop, slave
+* 1 um, three in series on the set edge
+mn_set_fb stateb_fb rstb set_mid_fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mn_setclk_fb set_mid_fb fb set_low_fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mn_setarm_fb set_low_fb arm_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2.5 um, the clear edge is inside the reset loop
+mp_clear_fb stateb_fb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* minimum, static hold of either state
+mn_sethold_fb set_mid_fb state_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_holdclk_fb hold_top_fb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_holdarm_fb hold_top_fb arm_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_hold_fb stateb_fb state_fb hold_top_fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 and 2 um, drives the nand, the output stage and the hold devices
+mn_state_fb state_fb stateb_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_state_fb state_fb stateb_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset nand
+* strong series nmos for the falling edge that starts the reset
+mn_nand_ref nand_out state_ref nand_mid vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+mn_nand_fb nand_mid state_fb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* 0.84 um, the rising edge is not timed
+mp_nand_ref nand_out state_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+mp_nand_fb nand_out state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* reset delay chain
+* Only the asserting edges are sized for speed (delay1 rising, rstb falling),
+* and they set the 175 ps pulse at tt. The release is left slow, so rstb stays
+* low for about 205 ps at tt, and an edge that arrives then is lost.
+mn_delay1 delay1 nand_out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+mp_delay1 delay1 nand_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+mn_delay2 rstb delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+mp_delay2 rstb delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* minimum, clears the masters within the reset pulse
+mn_rst rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+mp_rst rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* up outputs
+* upb leaves through two inverters and up through the transmission gate and one
+* inverter, so both outputs have the same final stage and load.
+* 1 and 2 um, drives the two output paths
+mn_upd up_drive state_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_upd up_drive state_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sized against the transmission gate below for equal delay at all three corners
+mn_upbp upb_pre up_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+mp_upbp upb_pre up_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* always on, matches the inverter above
+mn_upp up_pre vdd up_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_upp up_pre vss up_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* equal final inverters, 5 fF and a switch gate each
+mn_up up up_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_up up up_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+mn_upb upb upb_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_upb upb upb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* dn outputs
+* 1 and 2 um, drives the two output paths
+mn_dnd dn_drive state_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_dnd dn_drive state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sized against the transmission gate below for equal delay at all three corners
+mn_dnbp dnb_pre dn_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+mp_dnbp dnb_pre dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* always on, matches the inverter above
+mn_dnp dn_pre vdd dn_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_dnp dn_pre vss dn_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* equal final inverters, 5 fF and a switch gate each
+mn_dn dn dn_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_dn dn dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+mn_dnb dnb dnb_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_dnb dnb dnb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* wire loads
+cw_state_ref state_ref vss 1f
+cw_state_fb state_fb vss 1f
+cw_nand nand_out vss 1f
+cw_delay delay1 vss 1f
+cw_reset rstb vss 2f
+cw_rst rst vss 1f
+cw_up_drive up_drive vss 1f
+cw_dn_drive dn_drive vss 1f
+cw_up up vss 2f
+cw_upb upb vss 2f
+cw_dn dn vss 2f
+cw_dnb dnb vss 2f
+
+.ends

@@ -1,0 +1,114 @@
+"""Command testbenches that first find the locked control voltage of their corner or sample."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from pirl import measure, spice
+from pirl.post import TARGET_HZ, clock_edges, guarded, report, supply
+from pirl.waves import read_columns
+
+PROBE_WINDOW = (10e-9, 40e-9)
+SEARCH_LOW = 0.3
+SEARCH_HIGH = 1.5
+SEARCH_STEPS = 10
+OFFSETS_PS = [-100, -75, -50, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 50, 75, 100]
+CHARGE_WINDOW = (55e-9, 75e-9)
+NOISE_OFFSET = 1e6
+STAGES = 3
+
+
+def probe_frequency(voltage, name):
+    spice.simulate("bench/vco_probe.sp", name, {"vctrl_probe": voltage})
+    columns = read_columns(spice.run_folder() / "probe.txt", ["time", "v(out)"])
+    frequency = measure.window_frequency(clock_edges(columns["time"], columns["v(out)"], supply()), *PROBE_WINDOW)
+    print(f"note: {name} vctrl {voltage:.4f} V gives {frequency.describe()}")
+    return frequency
+
+
+def locked_control():
+    probes = []
+
+    def probe(voltage):
+        probes.append(voltage)
+        return probe_frequency(voltage, f"probe{len(probes):02d}")
+
+    voltage, _ = measure.bisect(probe, SEARCH_LOW, min(SEARCH_HIGH, supply()), TARGET_HZ, SEARCH_STEPS)
+    report("vctrl_lock_v", voltage, digits=4)
+    return voltage
+
+
+def pump_currents(vctrl):
+    values = spice.simulate("bench/pump_lock.sp", "pump_lock", {"vctrl_lock": vctrl})
+    missing = {"iup", "idn"} - set(values)
+    if missing:
+        raise measure.MeasurementError(f"pump_lock printed no {', '.join(sorted(missing))}")
+    return values["iup"], values["idn"]
+
+
+def deadzone(args):
+    vctrl = locked_control()
+    charges = []
+    for offset in OFFSETS_PS:
+        name = f"offset{offset:+04d}"
+        spice.simulate("bench/deadzone.sp", name, {"vctrl_lock": vctrl, "offset": f"{offset}p"})
+        columns = read_columns(spice.run_folder() / "deadzone.txt", ["time", "i(vhold)", "v(up)", "v(dn)"])
+        (spice.run_folder() / "deadzone.txt").rename(spice.run_folder() / f"{name}.txt")
+        charge = measure.window_integral(columns["time"], columns["i(vhold)"], *CHARGE_WINDOW)
+        charges.append(charge)
+        print(f"note: offset {offset:+d} ps net charge {charge * 1e15:+.4f} fC")
+        if offset == 0:
+            threshold = supply() / 2
+            up_width = measure.mean_width(columns["time"], columns["v(up)"], threshold)
+            down_width = measure.mean_width(columns["time"], columns["v(dn)"], threshold)
+            report("reset_delay_ps", min(up_width, down_width) * 1e12, digits=4)
+            report("skew_ps", (up_width - down_width) * 1e12, digits=3)
+
+    offsets = np.array(OFFSETS_PS) * 1e-12
+    report("reversals", measure.reversals(offsets, charges))
+    report("slope_ratio", measure.slope_ratio(offsets, charges), digits=4)
+    report("wrong_sign", measure.wrong_sign(offsets, charges))
+
+    up, down = pump_currents(vctrl)
+    report("iup_ua", up * 1e6, digits=5)
+    report("idn_ua", down * 1e6, digits=5)
+
+
+def pump_mc(args):
+    vctrl = locked_control()
+    up, down = pump_currents(vctrl)
+    report("iup_ua", up * 1e6, digits=5)
+    report("idn_ua", down * 1e6, digits=5)
+    report("mismatch_pct", measure.mismatch_pct(up, down), digits=4)
+
+
+def pnoise(args):
+    vctrl = locked_control()
+    values = spice.simulate("bench/pnoise.sp", "pnoise", {"vctrl_lock": vctrl})
+    needed = ["f_lock_mhz", "slew_v_per_ns", "noise_vrms", "kb_mhz_per_v", "drive_noise_nv"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"pnoise printed no {', '.join(missing)}")
+    frequency = values["f_lock_mhz"] * 1e6
+    stage_jitter = values["noise_vrms"] / (values["slew_v_per_ns"] * 1e9)
+    ring = measure.ring_phase_noise(frequency, NOISE_OFFSET, stage_jitter, STAGES)
+    drive = measure.tuning_phase_noise(values["kb_mhz_per_v"] * 1e6, values["drive_noise_nv"] * 1e-9, NOISE_OFFSET)
+    print("note: an estimate from .noise of one delay stage and of the gate drive at the locked bias, "
+          "not a periodic noise analysis")
+    report("stage_jitter_fs", stage_jitter * 1e15, digits=4)
+    report("ring_part_dbc", measure.dbc(ring), digits=4)
+    report("drive_part_dbc", measure.dbc(drive), digits=4)
+    report("l_1mhz_dbc", measure.dbc(ring + drive), digits=4)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pirl.bench")
+    benches = {"deadzone": deadzone, "pump_mc": pump_mc, "pnoise": pnoise}
+    parser.add_argument("bench", choices=sorted(benches))
+    args = parser.parse_args(argv)
+    return guarded(benches[args.bench], args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

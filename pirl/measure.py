@@ -1,0 +1,312 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+class NotBracketed(MeasurementError):
+    pass
+
+
+@dataclass(frozen=True)
+class Frequency:
+    hz: float
+    bound: bool = False
+
+    def describe(self):
+        if self.bound:
+            return f"below {self.hz / 1e6:.4g} MHz (bound: fewer than two rising edges in the window)"
+        return f"{self.hz / 1e6:.6g} MHz"
+
+
+def _checked(*arrays):
+    out = [np.asarray(a, dtype=float) for a in arrays]
+    size = len(out[0])
+    for a in out:
+        if a.ndim != 1 or len(a) != size:
+            raise MeasurementError("waveform columns differ in length")
+        if not np.all(np.isfinite(a)):
+            raise MeasurementError("waveform holds a value that is not finite")
+    if size < 2:
+        raise MeasurementError("waveform has fewer than two points")
+    if np.any(np.diff(out[0]) < 0):
+        raise MeasurementError("time does not increase")
+    return out
+
+
+def rising_edges(time, value, threshold, hysteresis=0.0):
+    """Times where value crosses threshold upward, interpolated between samples.
+
+    After an edge, the next one counts only once value has fallen below threshold - hysteresis.
+    """
+    time, value = _checked(time, value)
+    edges = []
+    armed = value[0] < threshold
+    for k in range(1, len(value)):
+        if not armed:
+            armed = value[k] < threshold - hysteresis
+            continue
+        if value[k - 1] < threshold <= value[k]:
+            share = (threshold - value[k - 1]) / (value[k] - value[k - 1])
+            edges.append(time[k - 1] + share * (time[k] - time[k - 1]))
+            armed = False
+    return np.array(edges)
+
+
+def window_frequency(edges, start, stop):
+    """Frequency from the rising edges in [start, stop].
+
+    With fewer than two edges, a clock of frequency f would still have put floor(f * width) edges
+    in the window, so f < 2 / width is returned as a bound.
+    """
+    if not stop > start:
+        raise MeasurementError("empty window")
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 2:
+        return Frequency(2.0 / (stop - start), bound=True)
+    return Frequency((len(inside) - 1) / (inside[-1] - inside[0]))
+
+
+def cycles_at(edges, times):
+    """Cycle count at the given times, interpolated linearly between rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two rising edges")
+    if np.any(times < edges[0]) or np.any(times > edges[-1]):
+        raise MeasurementError("window reaches beyond the first or last rising edge")
+    return np.interp(times, edges, np.arange(len(edges), dtype=float))
+
+
+def mean_frequency(edges, start, stop):
+    """Mean frequency over [start, stop], counting fractions of a cycle at both ends."""
+    if not stop > start:
+        raise MeasurementError("empty window")
+    first, last = cycles_at(edges, [start, stop])
+    return (last - first) / (stop - start)
+
+
+def frequency_error_pct(edges, start, stop, target):
+    return abs(mean_frequency(edges, start, stop) / target - 1.0) * 100.0
+
+
+def lock_time(edges, target, reference_period, window_cycles, tolerance_pct, stop):
+    """End of the first window of window_cycles reference cycles within tolerance_pct of target
+    after which every later window is within it too.
+
+    Windows end on multiples of the reference period and slide by one cycle up to stop. Returns
+    None when the last window misses.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two rising edges")
+    width = window_cycles * reference_period
+    first_end = max(width + edges[0], 0.0)
+    first_index = math.ceil(first_end / reference_period - 1e-9)
+    last_index = math.floor(stop / reference_period + 1e-9)
+    if last_index < first_index:
+        raise MeasurementError("run too short for one window")
+    ends = np.arange(first_index, last_index + 1) * reference_period
+    errors = np.array([frequency_error_pct(edges, end - width, end, target) for end in ends])
+    good = errors <= tolerance_pct
+    if not good[-1]:
+        return None
+    failing = np.nonzero(~good)[0]
+    index = failing[-1] + 1 if len(failing) else 0
+    return float(ends[index])
+
+
+def period_averages(time, value, edges):
+    """Mean of value over each interval between consecutive edges."""
+    time, value = _checked(time, value)
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two rising edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("edges fall outside the waveform")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2.0)))
+    at_edges = np.interp(edges, time, area)
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def ripple(time, value, edges, start, stop):
+    """Peak-to-peak of value averaged over each period between edges inside [start, stop]."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise MeasurementError("fewer than three rising edges in the ripple window")
+    averages = period_averages(time, value, inside)
+    return float(np.max(averages) - np.min(averages))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop] (trapezoidal)."""
+    time, value = _checked(time, value)
+    if not stop > start:
+        raise MeasurementError("empty window")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("window reaches beyond the waveform")
+    return window_integral(time, value, start, stop) / (stop - start)
+
+
+def window_integral(time, value, start, stop):
+    time, value = _checked(time, value)
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("window reaches beyond the waveform")
+    inner = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inner], [stop]))
+    samples = np.interp(points, time, value)
+    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2.0))
+
+
+def high_pulses(time, value, threshold):
+    """(rise, fall) times of each complete pulse above threshold."""
+    time, value = _checked(time, value)
+    above = value >= threshold
+    pulses = []
+    rise = None
+    for k in range(1, len(value)):
+        if above[k] == above[k - 1]:
+            continue
+        share = (threshold - value[k - 1]) / (value[k] - value[k - 1])
+        crossing = time[k - 1] + share * (time[k] - time[k - 1])
+        if above[k]:
+            rise = crossing
+        elif rise is not None:
+            pulses.append((rise, crossing))
+            rise = None
+    return pulses
+
+
+def mean_width(time, value, threshold):
+    pulses = high_pulses(time, value, threshold)
+    if not pulses:
+        raise MeasurementError("no complete pulse")
+    return float(np.mean([fall - rise for rise, fall in pulses]))
+
+
+def updown_offset(time, up, down, threshold):
+    """Mean up pulse width less mean down pulse width: positive when the reference leads."""
+    return mean_width(time, up, threshold) - mean_width(time, down, threshold)
+
+
+def _sorted_curve(offsets, charges):
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or len(offsets) < 2:
+        raise MeasurementError("offsets and charges must be two equal columns")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("charge curve holds a value that is not finite")
+    order = np.argsort(offsets, kind="stable")
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) == 0):
+        raise MeasurementError("an offset appears twice")
+    return offsets, charges
+
+
+def reversals(offsets, charges):
+    """Steps of the charge curve, in order of offset, where the net charge falls."""
+    offsets, charges = _sorted_curve(offsets, charges)
+    return int(np.sum(np.diff(charges) < 0))
+
+
+def slope_ratio(offsets, charges, near=10e-12, far=100e-12, far_step=25e-12):
+    """Slope within near of zero over the slope at far, the smaller of the two sides."""
+    offsets, charges = _sorted_curve(offsets, charges)
+    if offsets[0] > -far or offsets[-1] < far:
+        raise MeasurementError("charge curve does not reach the far offset on both sides")
+
+    def q(x):
+        return np.interp(x, offsets, charges)
+
+    ratios = []
+    for side in (1.0, -1.0):
+        inner = (q(side * near) - q(0.0)) / (side * near)
+        outer = (q(side * far) - q(side * (far - far_step))) / (side * far_step)
+        if outer <= 0:
+            raise MeasurementError("charge curve falls at the far offset")
+        ratios.append(inner / outer)
+    return float(min(ratios))
+
+
+def wrong_sign(offsets, charges, beyond=25e-12):
+    """Offsets at or beyond the given distance from zero whose net charge has the wrong sign.
+
+    A positive offset (reference ahead of feedback) must give positive charge into the control node.
+    """
+    offsets, charges = _sorted_curve(offsets, charges)
+    outside = np.abs(offsets) >= beyond * (1 - 1e-9)
+    return int(np.sum(outside & (np.sign(charges) != np.sign(offsets))))
+
+
+def mismatch_pct(up, down):
+    """Worst of abs(up - down) over their mean, in %, for currents given as positive magnitudes."""
+    up = np.atleast_1d(np.asarray(up, dtype=float))
+    down = np.atleast_1d(np.asarray(down, dtype=float))
+    if up.shape != down.shape or up.size == 0:
+        raise MeasurementError("up and down currents must be two equal columns")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasurementError("pump current is not finite")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError("pump currents must be positive magnitudes")
+    return float(np.max(np.abs(up - down) / ((up + down) / 2.0)) * 100.0)
+
+
+def bisect(probe, low, high, target, steps):
+    """Control voltage at which probe(v), a rising Frequency, meets target.
+
+    The target must be bracketed: below it at low and above it at high. Bounds count only where
+    they decide the side. Returns the midpoint after the given number of halvings and the log.
+    """
+    log = []
+
+    def side(voltage):
+        result = probe(voltage)
+        log.append((voltage, result))
+        if result.bound:
+            if result.hz <= target:
+                return -1
+            raise MeasurementError(f"probe at {voltage:.4f} V gave only a bound {result.describe()}, which decides nothing")
+        return -1 if result.hz < target else 1
+
+    if side(low) != -1:
+        raise NotBracketed(f"frequency at the low end ({low:.3f} V) is not below the target")
+    if side(high) != 1:
+        raise NotBracketed(f"frequency at the high end ({high:.3f} V) is not above the target")
+    for _ in range(steps):
+        middle = (low + high) / 2.0
+        if side(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2.0, log
+
+
+def ring_phase_noise(frequency, offset, stage_jitter, stages):
+    """Single-sideband phase noise (1/Hz) of a ring from the timing jitter of one stage transition.
+
+    Each period holds 2 * stages transitions, taken as independent, so the period jitter is
+    sigma_T^2 = 2 N sigma_stage^2, and free-running accumulation gives L = f0^3 sigma_T^2 / df^2.
+    """
+    if frequency <= 0 or offset <= 0 or stage_jitter <= 0 or stages < 1:
+        raise MeasurementError("phase noise needs a positive frequency, offset, jitter and stage count")
+    return frequency**3 * 2 * stages * stage_jitter**2 / offset**2
+
+
+def tuning_phase_noise(sensitivity, density, offset):
+    """Single-sideband phase noise (1/Hz) from white noise density (V/rtHz) on a tuning input of
+    the given sensitivity (Hz/V): L = (K v_n)^2 / (2 df^2)."""
+    if sensitivity < 0 or density < 0 or offset <= 0:
+        raise MeasurementError("tuning noise needs a sensitivity, a density and a positive offset")
+    return (sensitivity * density) ** 2 / (2 * offset**2)
+
+
+def dbc(value):
+    if not value > 0:
+        raise MeasurementError("phase noise must be positive")
+    return 10.0 * math.log10(value)

@@ -1,0 +1,252 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pirl import measure
+from pirl.waves import read_columns
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+def clock(name):
+    columns = read_columns(CASES / name, ["time", "v(out)"])
+    return measure.rising_edges(columns["time"], columns["v(out)"], VDD / 2, hysteresis=VDD / 10)
+
+
+# known clock
+
+def test_rising_edges_of_known_clock():
+    edges = clock("clock_400mhz.txt")
+    assert edges[0] == pytest.approx(1.05e-9, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 2.5e-9), abs=1e-15)
+
+
+def test_window_frequency_of_known_clock():
+    frequency = measure.window_frequency(clock("clock_400mhz.txt"), 10e-9, 190e-9)
+    assert not frequency.bound
+    assert frequency.hz == pytest.approx(400e6, rel=1e-9)
+
+
+def test_mean_frequency_of_known_clock():
+    assert measure.mean_frequency(clock("clock_400mhz.txt"), 50e-9, 150e-9) == pytest.approx(400e6, rel=1e-9)
+
+
+def test_window_without_edges_gives_bound():
+    frequency = measure.window_frequency(np.array([5e-9]), 10e-9, 40e-9)
+    assert frequency.bound
+    assert frequency.hz == pytest.approx(2 / 30e-9)
+    assert "bound" in frequency.describe()
+
+
+# known phase step
+
+def test_mean_frequency_across_phase_step():
+    edges = clock("phase_step.txt")
+    assert measure.mean_frequency(edges, 20e-9, 90e-9) == pytest.approx(400e6, rel=1e-9)
+    assert measure.mean_frequency(edges, 50e-9, 150e-9) == pytest.approx(39.9 / 100e-9, rel=1e-9)
+
+
+def test_window_must_lie_within_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_frequency(clock("clock_400mhz.txt"), 0.0, 100e-9)
+
+
+# lock time
+
+def edges_with_step(before, after, switch, stop):
+    first = np.arange(0.0, switch, 1 / before)
+    return np.concatenate((first, np.arange(first[-1] + 1 / after, stop, 1 / after)))
+
+
+def test_lock_time_after_frequency_step():
+    edges = edges_with_step(390e6, 400e6, 1e-6, 3.01e-6)
+    assert measure.lock_time(edges, 400e6, 20e-9, 20, 0.1, 3e-6) == pytest.approx(1.4e-6)
+
+
+def test_lock_time_counts_a_late_miss():
+    edges = edges_with_step(390e6, 400e6, 1e-6, 3.01e-6)
+    slip = np.clip((edges - 2.0e-6) / 0.1e-6, 0.0, 1.0) * 1.1e-9
+    assert measure.lock_time(edges + slip, 400e6, 20e-9, 20, 0.1, 3e-6) == pytest.approx(2.48e-6)
+
+
+def test_lock_time_is_none_when_never_locked():
+    edges = np.arange(0.0, 3.01e-6, 1 / 390e6)
+    assert measure.lock_time(edges, 400e6, 20e-9, 20, 0.1, 3e-6) is None
+
+
+# ripple and power
+
+def test_ripple_averages_each_period():
+    time = np.linspace(0, 400e-9, 400001)
+    vctrl = 0.9 + 0.005 * np.sin(2 * np.pi * 50e6 * time) + 0.05 * np.sin(2 * np.pi * 400e6 * time)
+    edges = np.arange(0.1e-9, 400e-9, 2.5e-9)
+    value = measure.ripple(time, vctrl, edges, 0.0, 400e-9)
+    assert 0.0090 < value < 0.0098
+
+
+def test_window_mean():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.window_mean(time, np.array([0.0, 2.0, 2.0, 0.0]), 1.0, 2.0) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, time, 1.0, 4.0)
+
+
+# up and down pulses
+
+def test_updown_offset_of_known_pulses():
+    columns = read_columns(CASES / "updown_offset.txt", ["time", "v(up)", "v(dn)"])
+    offset = measure.updown_offset(columns["time"], columns["v(up)"], columns["v(dn)"], VDD / 2)
+    assert offset == pytest.approx(100e-12, abs=1e-15)
+    assert measure.mean_width(columns["time"], columns["v(dn)"], VDD / 2) == pytest.approx(200e-12, abs=1e-15)
+
+
+# net charge curve
+
+OFFSETS = np.array([-100, -75, -50, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 50, 75, 100]) * 1e-12
+ICP = 20e-6
+
+
+def test_linear_charge_curve():
+    charges = ICP * OFFSETS
+    assert measure.reversals(OFFSETS, charges) == 0
+    assert measure.slope_ratio(OFFSETS, charges) == pytest.approx(1.0)
+    assert measure.wrong_sign(OFFSETS, charges) == 0
+
+
+def test_swapped_charge_curve_has_wrong_sign():
+    charges = -ICP * OFFSETS
+    assert measure.wrong_sign(OFFSETS, charges) == 8
+    assert measure.reversals(OFFSETS, charges) == len(OFFSETS) - 1
+
+
+def test_dead_zone_gives_low_slope_ratio():
+    charges = ICP * np.sign(OFFSETS) * np.maximum(np.abs(OFFSETS) - 15e-12, 0.0)
+    assert measure.slope_ratio(OFFSETS, charges) == pytest.approx(0.0)
+
+
+def test_offset_curve_shows_wrong_sign_near_zero():
+    charges = ICP * (OFFSETS - 30e-12)
+    assert measure.wrong_sign(OFFSETS, charges) == 1
+
+
+def test_half_slope_is_measured():
+    charges = ICP * np.where(np.abs(OFFSETS) <= 10e-12, 0.5 * OFFSETS, np.sign(OFFSETS) * (5e-12 + (np.abs(OFFSETS) - 10e-12)))
+    assert measure.slope_ratio(OFFSETS, charges) == pytest.approx(0.5)
+
+
+def test_charge_curve_in_either_order():
+    charges = ICP * OFFSETS
+    charges[OFFSETS == 50e-12] = ICP * 80e-12
+    forward = (measure.reversals(OFFSETS, charges), measure.slope_ratio(OFFSETS, charges))
+    backward = (measure.reversals(OFFSETS[::-1], charges[::-1]), measure.slope_ratio(OFFSETS[::-1], charges[::-1]))
+    assert forward == backward
+    assert forward[0] == 1
+
+
+def test_slope_ratio_takes_the_smaller_side():
+    charges = ICP * np.where(OFFSETS > 0, OFFSETS, 0.5 * OFFSETS)
+    charges = np.where((OFFSETS < 0) & (OFFSETS >= -10e-12), ICP * 0.1 * OFFSETS, charges)
+    assert measure.slope_ratio(OFFSETS, charges) == pytest.approx(0.2, rel=1e-6)
+    assert measure.slope_ratio(-OFFSETS, -charges) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_charge_curve_rejects_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.reversals(OFFSETS, ICP * OFFSETS[:-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.reversals(OFFSETS, np.where(OFFSETS == 0, np.nan, ICP * OFFSETS))
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_ratio(OFFSETS[2:-2], ICP * OFFSETS[2:-2])
+
+
+# pump mismatch
+
+def test_mismatch_picks_the_worst_in_either_order():
+    up = np.array([20.0, 20.5, 21.0, 20.2]) * 1e-6
+    down = np.array([20.0, 20.0, 20.0, 20.1]) * 1e-6
+    expected = 1.0 / 20.5 * 100
+    assert measure.mismatch_pct(up, down) == pytest.approx(expected)
+    assert measure.mismatch_pct(up[::-1], down[::-1]) == pytest.approx(expected)
+    assert measure.mismatch_pct(down, up) == pytest.approx(expected)
+
+
+def test_mismatch_rejects_bad_currents():
+    with pytest.raises(measure.MeasurementError):
+        measure.mismatch_pct([20e-6], [-20e-6])
+    with pytest.raises(measure.MeasurementError):
+        measure.mismatch_pct([20e-6, np.nan], [20e-6, 20e-6])
+    with pytest.raises(measure.MeasurementError):
+        measure.mismatch_pct([20e-6, 20e-6], [20e-6])
+
+
+# locked control voltage
+
+def linear_vco(voltage):
+    return measure.Frequency(400e6 + 700e6 * (voltage - 0.9))
+
+
+def test_bisect_finds_locked_control():
+    voltage, log = measure.bisect(linear_vco, 0.5, 1.5, 400e6, 16)
+    assert voltage == pytest.approx(0.9, abs=1e-4)
+    assert len(log) == 18
+
+
+def test_bisect_fails_when_not_bracketed():
+    with pytest.raises(measure.NotBracketed):
+        measure.bisect(linear_vco, 0.95, 1.5, 400e6, 16)
+    with pytest.raises(measure.NotBracketed):
+        measure.bisect(linear_vco, 0.5, 0.85, 400e6, 16)
+
+
+def test_bisect_uses_a_bound_only_where_it_decides():
+    def stalled_below(voltage):
+        return measure.Frequency(66e6, bound=True) if voltage < 0.6 else linear_vco(voltage)
+
+    voltage, _ = measure.bisect(stalled_below, 0.3, 1.5, 400e6, 16)
+    assert voltage == pytest.approx(0.9, abs=1e-4)
+
+    def loose_bound(voltage):
+        return measure.Frequency(1e9, bound=True) if voltage < 0.6 else linear_vco(voltage)
+
+    with pytest.raises(measure.MeasurementError):
+        measure.bisect(loose_bound, 0.3, 1.5, 400e6, 16)
+
+
+# phase noise
+
+def test_phase_noise_of_known_jitter():
+    expected = 10 * np.log10((400e6) ** 3 * 6 * (1e-12) ** 2 / (1e6) ** 2)
+    assert measure.dbc(measure.ring_phase_noise(400e6, 1e6, 1e-12, 3)) == pytest.approx(expected)
+    assert measure.dbc(measure.ring_phase_noise(400e6, 1e6, 2e-12, 3)) == pytest.approx(expected + 20 * np.log10(2))
+    assert measure.dbc(measure.ring_phase_noise(400e6, 2e6, 1e-12, 3)) == pytest.approx(expected - 20 * np.log10(2))
+
+
+def test_tuning_noise_of_known_density():
+    assert measure.dbc(measure.tuning_phase_noise(100e6, 10e-9, 1e6)) == pytest.approx(10 * np.log10(0.5e-12))
+    assert measure.dbc(measure.tuning_phase_noise(200e6, 10e-9, 1e6)) == pytest.approx(10 * np.log10(2e-12))
+    with pytest.raises(measure.MeasurementError):
+        measure.dbc(0.0)
+
+
+# garbled input
+
+def test_missing_file_fails():
+    with pytest.raises(measure.MeasurementError):
+        read_columns(CASES / "no_such_file.txt", ["time"])
+
+
+def test_truncated_column_fails():
+    with pytest.raises(measure.MeasurementError):
+        read_columns(CASES / "truncated_column.txt", ["time", "v(out)"])
+
+
+def test_not_a_number_fails():
+    with pytest.raises(measure.MeasurementError):
+        read_columns(CASES / "not_a_number.txt", ["time", "v(out)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.MeasurementError):
+        read_columns(CASES / "clock_400mhz.txt", ["time", "v(clk)"])
