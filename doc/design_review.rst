@@ -45,7 +45,8 @@ column names the testbench, test or run of this project that covers it.
        the net charge crosses zero at 21 to 26 ps, against the 25 ps of deadzone_sign.
      - medium
      - Reset delay 150 to 200 ps at tt and at most 300 ps at ss_cold. The deadzone testbench prints
-       Iup, Idn, the reset delay and the up/down skew at the locked control voltage.
+       Iup, Idn, the reset delay, the up/down skew, the net charge at zero offset and the offset
+       where the charge crosses zero, at the locked control voltage.
      - deadzone testbench at every corner
    * - R5
      - At a control of 0.3 V the ring may stall. A measure sized for 300 to 600 MHz then finds no

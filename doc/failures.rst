@@ -88,6 +88,21 @@ Reset delay too long
    The first reset chain gave 200 to 228 ps at tt. Only the edges that assert the reset were sized
    up, which gave 176 ps at tt and 261 ps at ss_cold.
 
+Net charge at zero phase offset
+   With the first PFD, pfd and cp together gave +0.35 fC at zero offset at tt (17 ps times Icp),
+   against a budget of 12 ps. The pump alone, driven with exactly complementary edges, gave
+   -0.04 fC. The up pump's switch to vctrl was driven by the inverter path and the down pump's by
+   the transmission-gate path, so their timing differences added up, and at the set edge dnb fell
+   late against dn, which left the dump switch on and sent about 0.3 fC of down charge to the dump
+   node. The down side got one more inverter, so both switches to vctrl are driven by the inverter
+   path, and mp_dnd (2.55 um) sets where dn ends. The charge at zero offset is now -0.09, +0.10 and
+   -0.04 fC at tt, ss_cold and ff_hot.
+
+Keepers doubled the width spread
+   Weak cross-coupled keepers between the complementary nodes, with a faster reset chain, also
+   reached 0.09 fC, but doubled the spread of the dn pulse width under mismatch (7.8 ps sigma).
+   They were dropped for the change of inverter order above.
+
 Divider
 -------
 

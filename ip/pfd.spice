@@ -99,15 +99,24 @@ mn_upb upb upb_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 mp_upb upb upb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * dn outputs
-* 1 and 2 um, drives the two output paths
-mn_dnd dn_drive state_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mp_dnd dn_drive state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sized against the transmission gate below for equal delay at all three corners
-mn_dnbp dnb_pre dn_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-mp_dnbp dnb_pre dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* always on, matches the inverter above
-mn_dnp dn_pre vdd dn_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mp_dnp dn_pre vss dn_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* The down side has one inverter more than the up side, so dn leaves through the
+* inverter path and dnb through the transmission gate, the reverse of up and upb.
+* The switch to vctrl of each pump is then driven by the inverter path and the
+* dump switch by the transmission gate.
+* 1 and 2 um, as up_drive
+mn_dnbuf dn_buffer state_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_dnbuf dn_buffer state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pmos sets how much later dn ends than up (about 9 ps at tt, 14 ps at
+* ff_hot, 6 ps earlier at ss_cold). That offsets the charge the steering
+* switches leave at zero phase, to within 0.1 fC at all three corners, so check
+* the net charge at zero offset after any change to the outputs.
+mn_dnd dn_drive dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_dnd dn_drive dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
+* same as the up side
+mn_dnp dn_pre dn_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+mp_dnp dn_pre dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+mn_dnbp dnb_pre vdd dn_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mp_dnbp dnb_pre vss dn_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * equal final inverters, 5 fF and a switch gate each
 mn_dn dn dn_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dn dn dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
@@ -122,6 +131,7 @@ cw_delay delay1 vss 1f
 cw_reset rstb vss 2f
 cw_rst rst vss 1f
 cw_up_drive up_drive vss 1f
+cw_dn_buffer dn_buffer vss 1f
 cw_dn_drive dn_drive vss 1f
 cw_up up vss 2f
 cw_upb upb vss 2f

@@ -66,6 +66,8 @@ def deadzone(args):
             report("skew_ps", (up_width - down_width) * 1e12, digits=3)
 
     offsets = np.array(OFFSETS_PS) * 1e-12
+    report("zero_charge_fc", charges[OFFSETS_PS.index(0)] * 1e15, digits=4)
+    report("zero_crossing_ps", measure.zero_crossing(offsets, charges) * 1e12, digits=3)
     report("reversals", measure.reversals(offsets, charges))
     report("slope_ratio", measure.slope_ratio(offsets, charges), digits=4)
     report("wrong_sign", measure.wrong_sign(offsets, charges))

@@ -244,6 +244,20 @@ def wrong_sign(offsets, charges, beyond=25e-12):
     return int(np.sum(outside & (np.sign(charges) != np.sign(offsets))))
 
 
+def zero_crossing(offsets, charges):
+    """Offset at which the net charge first crosses zero, interpolated between points."""
+    offsets, charges = _sorted_curve(offsets, charges)
+    for k in range(len(charges) - 1):
+        low, high = charges[k], charges[k + 1]
+        if low == 0:
+            return float(offsets[k])
+        if low < 0 < high or high < 0 < low:
+            return float(offsets[k] + (offsets[k + 1] - offsets[k]) * low / (low - high))
+    if charges[-1] == 0:
+        return float(offsets[-1])
+    raise MeasurementError("net charge does not cross zero")
+
+
 def mismatch_pct(up, down):
     """Worst of abs(up - down) over their mean, in %, for currents given as positive magnitudes."""
     up = np.atleast_1d(np.asarray(up, dtype=float))

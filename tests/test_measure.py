@@ -152,6 +152,13 @@ def test_slope_ratio_takes_the_smaller_side():
     assert measure.slope_ratio(-OFFSETS, -charges) == pytest.approx(0.2, rel=1e-6)
 
 
+def test_zero_crossing_of_offset_curve():
+    assert measure.zero_crossing(OFFSETS, ICP * (OFFSETS + 7e-12)) == pytest.approx(-7e-12)
+    assert measure.zero_crossing(OFFSETS[::-1], ICP * (OFFSETS[::-1] - 30e-12)) == pytest.approx(30e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.zero_crossing(OFFSETS, ICP * (OFFSETS + 200e-12))
+
+
 def test_charge_curve_rejects_bad_input():
     with pytest.raises(measure.MeasurementError):
         measure.reversals(OFFSETS, ICP * OFFSETS[:-1])
