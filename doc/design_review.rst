@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was given, with the specification and its limits, to reviewers who had no part in it.
-They worked concrete cases through it by hand and with short scripts, and reported only faults
-that they could show. Each fault below changed the plan before design work started. The last
-column names the testbench, test or run of this project that covers it.
+The findings R1 to R7 are those of "Design review of the plan", made before design work started;
+that review says its reviewers had no part in the plan and worked concrete cases by reading and
+computing, without simulation. Each finding changed the plan, and this project builds to the
+changed plan. The last column names the testbench, test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +74,35 @@ column names the testbench, test or run of this project that covers it.
 Run times
 ---------
 
+Measured in one run: `.ci/run` on a clean clone of commit afb1f9b on 2026-12-23 with an empty HOME,
+on this machine's 8 cores. signoff ran the benches side by side, each ngspice run on one thread
+(``set num_threads=1``). A loop run's time is read from signoff's logs for that corner, from the
+write of build/signoff/pirl/spec/loop/CORNER/run.sp to the last write of run.log beside it, and
+includes the time it shared the cores with the other benches. All three loop runs are on the
+schematic; the extracted core is not drawn yet, so R3's 30-minute case has not been run.
+
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Netlist
      - Time
+   * - loop testbench at tt (3.01 us from power-up)
+     - schematic
+     - 8 min 16 s, under the 20-minute aim for tt on one thread
+   * - loop testbench at ss_cold
+     - schematic
+     - 8 min 6 s
+   * - loop testbench at ff_hot
+     - schematic
+     - 8 min 25 s
+   * - spec check of ``signoff run signoff/pirl.toml`` (every bench at its corners, 30 mismatch
+       samples of pump_mc)
+     - schematic
+     - 696 s, as signoff reported it
+   * - faults check (two planted measurement-code slips)
+     - none (pytest)
+     - 1 s, as signoff reported it
+   * - whole CI (``.ci/run``: packages, divider synthesis, pytest, signoff run, pending list)
+     - schematic
+     - 11 min 40 s wall time (``time``), against R6's 55 minutes once the core is drawn

@@ -2,7 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix that
-stands in the netlist. Figures are from the schematic with estimated wire loads.
+stands in the netlist. Figures are from the schematic with estimated wire loads. Those inside an
+entry come from `signoff sim` runs of the block's own testbench (tuning and pnoise for the VCO;
+pump, pump_mc and cpamp for the charge pump; deadzone for the PFD) or from calibration decks run
+while the block was designed, before the landing run; those runs are not kept. The final figures
+of each block are in the README's results table, from the run it names.
 
 VCO
 ---
@@ -96,7 +100,7 @@ Net charge at zero phase offset
    late against dn, which left the dump switch on and sent about 0.3 fC of down charge to the dump
    node. The down side got one more inverter, so both switches to vctrl are driven by the inverter
    path, and mp_dnd (2.55 um) sets where dn ends. The charge at zero offset is now -0.09, +0.10 and
-   -0.04 fC at tt, ss_cold and ff_hot.
+   -0.04 fC at tt, ss_cold and ff_hot (deadzone testbench in the run that the README names).
 
 Keepers doubled the width spread
    Weak cross-coupled keepers between the complementary nodes, with a faster reset chain, also
