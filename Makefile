@@ -1,9 +1,11 @@
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN = cp lf vco
 
-.PHONY: all div8 test lock check
+.PHONY: all div8 layout test lock check crossings divider-path
 
-all: div8
+all: div8 layout
 
 div8: build/div8.spice
 
@@ -14,12 +16,32 @@ build/div8.spice: rtl/div8.sv scripts/div8.tcl scripts/div8_spice.py
 	TMPDIR=/tmp yosys -q -l build/div8_yosys.log -c scripts/div8.tcl
 	python3 scripts/div8_spice.py build/div8.json $(KIT_CELLS) $@
 
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# each script draws its block in the working folder and writes NAME.gds there
+build/layout/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
 test:
 	python3 -m pytest -q tests
+
+# outside ci: each block's shortest testbench and the loop at the crossings of the specified ranges
+CROSSINGS = slow_cold_low_passives,slow_cold_high_supply,fast_hot_low_supply,fast_cold_high_passives
+crossings: div8 layout divider-path
+	signoff sim crossings/pirl.toml loop tuning cpamp deadzone pump_range divider_count \
+	  --corner $(CROSSINGS) --out build/crossings >build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
+
+divider-path: div8
+	sta -no_init -exit scripts/divider_path.tcl >build/divider_path.log 2>&1; \
+	  status=$$?; cat build/divider_path.log; exit $$status
 
 lock: div8
 	signoff sim signoff/pirl.toml loop --corner tt
 
-check: div8 test
+check: div8 layout test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -10,7 +10,7 @@ rref refsrc ref 50
 rfb fbsrc fb 50
 
 xpfd ref fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb ibias vctrl vdd 0 cp
+xcp up upb dn dnb ibias vctrl dump dump vdd 0 cp
 
 * control node held at the locked voltage; its current is the pump output
 vhold vctrl 0 {vctrl_lock}

@@ -24,6 +24,6 @@ cout out 0 100f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(out) v(xdut.vctrl) v(vdd) i(vdd)
+wrdata loop.txt v(out) v(xdut.vctrl) v(vdd) i(vdd) v(ref) v(xdut.fb)
 .endc
 .end

@@ -92,6 +92,10 @@ let stage_bw_mhz = vecmax(edge*real(frequency))/1e6
 echo "stage_gain = $&stage_gain"
 echo "stage_bw_mhz = $&stage_bw_mhz"
 
+* each device's noise at 1 MHz, for the share of the poly resistors
+noise v(xvco.b1) vin dec 1 1meg 1meg 1
+print all > stage_noise.txt
+
 * gate drive noise at 1 MHz
 noise v(xvco.vctrlb) vin dec 10 1meg 10meg
 setplot previous

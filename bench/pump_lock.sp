@@ -13,7 +13,7 @@ rupb upbsrc upb 50
 rdn dnsrc dn 50
 rdnb dnbsrc dnb 50
 
-xcp up upb dn dnb ibias vctrl vdd 0 cp
+xcp up upb dn dnb ibias vctrl dump dump vdd 0 cp
 vhold vctrl 0 {vctrl_lock}
 
 .tran 100p 400n

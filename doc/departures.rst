@@ -1,36 +1,47 @@
 Departures from the architecture, and open points
 =================================================
 
-The blocks follow "PIRL architecture": its ports (Blocks), its loop budget (Loop budget) and its
-power budget (Power and area). Where the first cut departs from it, or where a point is thin, it is
-written here with its reason. Figures named "the landing run" are from ``.ci/run`` on a clean clone
-of commit afb1f9b on 2026-12-23, on the schematic; the others come from design runs of the blocks'
-own testbenches that are not kept, and say so.
+The blocks follow "PIRL architecture": its ports (Blocks), its loop budget (Loop budget), its
+power budget (Power and area) and its drawn core (Drawn core). Where the design departs from it,
+or where a point is thin, it is written here with its reason. Figures that name "the landing run"
+are from the run that the README's results table names; the others come from design runs of the
+blocks' own testbenches that are not kept, and say so.
 
 Departures
 ----------
+
+Pump current and loop filter
+   "PIRL architecture" (Loop budget) plans Icp of 20 uA (ibias times 2), R of 9 kOhm, C1 of 20 pF
+   and C2 of 1.2 pF. To bring the lock time at ss_cold within its 2.4 us budget, Icp is 30 uA
+   (ibias times 3), R is 8.5 kOhm, C1 is 21 pF as twelve 1.75 pF units and C2 is 0.6 pF, about
+   0.75 pF with the gates on vctrl (design failures, "Lock time at ss_cold over its budget"). The
+   crossover is 3.0 to 3.7 MHz over the three corners instead of 2.5 MHz, and the phase margin
+   with the sampling delay is 53 to 58 degrees by the calculation in pirl/loop.py from the
+   extracted ring's Kvco slope at lock (design review, F1).
+
+Dump-node buffer
+   The buffer's output sink is 50 uA with ten output units, so that it keeps 20 uA in its output
+   stage while it sinks the 30 uA up current with the down current alone steered.
+
+Pump ports
+   cp has two ports more than the architecture lists: dump, the buffer's output and the steering
+   switches' dump node, and sense, the buffer's inverting input. The top level joins them. The
+   buffer's stability testbench opens the loop between these two ports, which stay apart in the
+   extracted cell.
 
 Divider correction path
    "PIRL architecture" (Blocks; Headroom at the slow corner) allows one inverter between flops. The
    self-correcting Johnson counter needs a correction term in front of the first flop; with every
    flop of the reset type (dfrtp_1, the set type being 0.5 ns slower, see the design failures) that
-   term is an inverter followed by an and-or-invert gate (a21oi). The path is one gate longer than
-   planned. Its slack is not measured yet: the divider's flow rows stand in signoff/pending. In the
-   loop the divider runs as the kit's transistors, and the loop locks at all three corners (landing
-   run).
+   term is an inverter followed by an and-or-invert gate (a21oi). A flop with both outputs does not
+   shorten the path in this kit (design failures, "Ring maximum against the divider"). The path
+   against the ring's shortest period is in "Crossings".
 
-Lock time against the budget
-   "PIRL architecture" (Loop budget) budgets 1.8 us at tt and 2.4 us at ss_cold. The landing run
-   gives 2300 ns at tt and 2660 ns at ss_cold, inside the 3000 ns of "PIRL specification" but over
-   the budget, with 340 ns of margin at ss_cold. The model, when built, is to show where the time
-   goes (slew through the stalled band or settling).
-
-Pump current drawn
-   "PIRL architecture" (Power and area) plans the pump with its bias and dump-node buffer at about
-   70 uA. The buffer's output sink went to 40 uA so that it stays stable with dn alone asserted
-   (design failures, "Buffer stability with dn alone asserted"), and the pump draws more than
-   planned. The loop's total power at lock is 0.798 mW at tt (landing run), under the 1.3 mW budget
-   and the 2 mW limit.
+Wire loads of the drawn blocks
+   cp, lf and vco have lost their estimated wire loads, so that LVS matches, and every testbench
+   of signoff/pirl.toml simulates their extracted layouts with capacitance. A run with
+   `--schematic` therefore simulates these three blocks without any wire load. pfd and outbuf keep
+   their estimates.
 
 Kit cells without junction areas
    Every hand-written MOSFET in ip/ has junction areas. The divider is built from the kit's
@@ -39,23 +50,18 @@ Kit cells without junction areas
 Open points
 -----------
 
-VCO maximum off the specified corners
-   f_max_mhz at ss_cold is 644.0 MHz in the landing run, under the 667 MHz that the divider's timing
-   allows. A design run of the tuning testbench at the slow models, 1.62 V and -20 C with the
-   resistors at their low corner (a combination that is not one of the corners of "PIRL
-   specification") gave about 749 MHz. The divider's flow, when built, decides whether that matters.
+MIM extraction
+   Magic's extraction of this kit counts the metal4 over each MIM top plate as coupling to the
+   metal3 bottom plate, about 0.08 fF/um2, which the top plate shields in silicon. The extracted
+   filter therefore carries about 4.5% more C1 and 5.7% more C2 than drawn, which slows the
+   extracted loop slightly. It is left as extracted.
+
+Kit DRC deck and MIM rules
+   The kit's KLayout deck names its MIM rules capm.2b, capm.3, capm.5, capm.8 and capm.11 against
+   metal2, via2 and via rather than metal3 and via3, so it can miss errors near a MIM. Magic's full
+   rules check the right layers and pass every drawn cell.
 
 PFD charge at zero offset under mismatch
-   At the three corners the net charge at zero offset is -0.094, +0.095 and -0.035 fC (landing run,
-   deadzone testbench). A design run of the PFD and pump under mismatch gave a spread of about 0.18
-   fC (one sigma). No row of the specification holds it; it is written here so that the drawn core
-   can be compared with it.
-
-Rows marked extracted core
-   lock, tuning_low, tuning_high and ripple are specified on the extracted core. The core is not
-   drawn yet, so they run on the schematic with estimated wire loads, and signoff notes each as
-   simulated from the SPICE netlist. The key layout in signoff/pending holds this.
-
-Testbench subcells that must survive extraction
-   The cpamp testbench breaks the loop at the buffer through the pump's subcells cp_core and
-   cp_buffer. The drawn pump must keep that hierarchy, or the testbench must change with it.
+   No row of the specification holds the PFD's net charge at zero offset under mismatch. A design
+   run of the first PFD and pump gave a spread of about 0.18 fC (one sigma, schematic); it has not
+   been run on the extracted pump.

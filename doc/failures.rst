@@ -1,12 +1,14 @@
 Design failures
 ===============
 
-Each entry is a failure met while the blocks were designed, with its cause and the fix that
-stands in the netlist. Figures are from the schematic with estimated wire loads. Those inside an
-entry come from `signoff sim` runs of the block's own testbench (tuning and pnoise for the VCO;
-pump, pump_mc and cpamp for the charge pump; deadzone for the PFD) or from calibration decks run
-while the block was designed, before the landing run; those runs are not kept. The final figures
-of each block are in the README's results table, from the run it names.
+Each entry is a failure met while the blocks were designed, drawn or verified, with its cause
+and the fix that stands in the netlist or script. Figures inside an entry come from `signoff sim`
+runs of the block's own testbench (tuning and pnoise for the VCO; pump, pump_mc and cpamp for the
+charge pump; deadzone for the PFD; loop for the whole PLL), from calibration decks run while the
+block was designed, or from a behavioural model of the loop written for the design and not kept.
+None of those runs is kept. Each entry says whether its figures are from the schematic (with the
+estimated wire loads, until the block was drawn) or from the extracted layout. The final figures
+are in the README's results table, from the run that it names.
 
 VCO
 ---
@@ -33,6 +35,37 @@ Ring too fast at the top of the range
    900 MHz at ss_cold, above the 667 MHz that the divider's timing allows. A 1.6 kOhm resistor in
    series brought it to 644 MHz.
 
+Ring maximum against the divider
+   The ring reached 749 MHz at vctrl = vdd with the slow models at 1.62 V and -20 C and the
+   resistors low (schematic), against a derated divider path of 1.337 ns (748 MHz) in the kit's
+   ss_n40C_1v60 Liberty. A flip-flop with both outputs (dfrbp_1) was tried first to save the
+   inverter of the correction path, but its Q_N arrives 0.97 ns after the clock against 0.82 ns
+   for Q and the inverter together, so the path grew. On the schematic the series resistor went
+   from 1.6 to 2.1 kOhm and the transmission gates from 3.3 and 3.2 um to 6 and 5 um instead,
+   which flattens the tuning curve above lock. After extraction the resistor came back to 1.5
+   kOhm (next entries), and the extracted ring's maximum is compared with the divider in
+   "Crossings".
+
+Variants without their junction areas
+   While the transmission gates were resized, the first variants kept the junction areas of the
+   old widths. They ran about 4% fast, and the first netlist built from them locked at 1.114 V at
+   ss_cold instead of the expected 1.07 V (schematic). Junction areas are now recomputed with every
+   width.
+
+Extraction slowed the ring
+   The first drawn ring gave 467 MHz at 1.5 V at ss_cold (extracted), 7 MHz above the 460 MHz of
+   tuning_high, and its locked vctrl rose to about 1.2 V. The layout puts 8.4, 4.7 and 8.1 fF on
+   the a, x and b nodes against the estimates of 3, 1 and 2 fF. The series resistor went from 2.1
+   to 1.5 kOhm and the degeneration resistor from 2.9 to 2.4 kOhm, sized on the schematic with the
+   extracted wiring capacitance added, which gave 542 MHz at 1.5 V at ss_cold on the extracted
+   ring. The ring's maximum stays below the divider's limit because extraction slowed it too (see
+   "Crossings").
+
+Unequal stage loads in the first ring layout
+   With equal wire lengths alone, b3 carried 6% more capacitance than b1 and b2, and the tap's
+   gate put 6 to 8% more on a3. Thin vss shields at every stage boundary and a dummy metal stub on
+   a1 and a2 bring each group within 1.5% (extracted).
+
 Lock at ss_cold above 1.1 V
    A gate-drive diode matched in width to the tuning PFETs put the ss_cold lock at 1.10 to 1.12 V.
    The kit gives narrow PFET fingers a threshold 30 to 60 mV lower, least so at ss_cold, so the
@@ -40,6 +73,16 @@ Lock at ss_cold above 1.1 V
 
 Charge pump
 -----------
+
+Lock time at ss_cold over its budget
+   With Icp of 20 uA, R of 9 kOhm, C1 of 20 pF and C2 of 1.2 pF, lock took 2660 ns at ss_cold
+   (schematic, first landing) against the budget of 2.4 us. A behavioural model of the loop showed
+   that, with the phase margin held at 50 degrees or more including the sampling delay and the
+   crossover kept under a fifteenth of the reference, no filter for 20 uA brought ss_cold under
+   2.3 us, because the slew through the stalled band of the ring is set by Icp over C1. Icp went
+   to 30 uA (three mirror units), with R of 8.5 kOhm, C1 of 21 pF and C2 of 0.6 pF, and the dump
+   buffer's sink to 50 uA so that it keeps 20 uA in its output stage with the down current alone
+   steered. Lock then took 2140 ns at ss_cold on the schematic.
 
 Buffer offset
    A five-transistor buffer left 5 to 15 mV of systematic offset between the dump node and vctrl,
@@ -122,6 +165,30 @@ Blackbox cells without directions
 
 Testbenches
 -----------
+
+Buffer testbench held one steering state
+   The first version of the three-state buffer testbench compared the state name as a string in
+   ngspice's control language, and created its vectors after the first analysis, where later
+   plots cannot see them. Every state ran as the idle one. States are now numbers, and the
+   vectors are created before the first analysis.
+
+Resistor noise read from the wrong plot
+   After a one-point noise analysis ngspice makes no integrated plot, so `setplot previous`
+   selected the operating point and the summary held node voltages. The summary is printed
+   straight after the analysis.
+
+Reset-chain fault not caught
+   A planted fault that takes the flip-flops' reset straight from the NAND, skipping the delay
+   chain, shortened the reset pulse to 115, 169 and 86 ps at tt, ss_cold and ff_hot (schematic),
+   and every deadzone row still passed, because the pump settles well within that time. The
+   planted PFD fault is therefore the swapped output drivers, which the deadzone_sign row
+   catches at every corner.
+
+Falling charge curve crashed the testbench
+   The slope ratio raised an error for a charge curve that falls at 100 ps, so the deadzone
+   testbench crashed on a PFD with swapped outputs instead of printing its wrong signs. The ratio
+   is now computed for any curve that is not flat, and the sign errors are counted by the
+   reversals and wrong_sign figures.
 
 Measure results out of reach of the control block
    .meas lines in the netlist printed their results, but the vectors were not available to the

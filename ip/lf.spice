@@ -1,25 +1,22 @@
 .subckt lf vctrl vss
 
-* 9 kohm, 27 squares at the 1.41 um width
-xr vctrl mid vss sky130_fd_pr__res_high_po w=1.41 l=37.9
+* 8.5 kohm, 25 squares at the 1.41 um width
+xr vctrl mid vss sky130_fd_pr__res_high_po w=1.41 l=35.8
 
-* c1 as twelve 1.66 pf units for a common-centroid array
-xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1b mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1c mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1e mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1f mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1g mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1h mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1i mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1j mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1k mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc1l mid vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+* c1 of 21 pf as twelve 1.75 pf units for a common-centroid array
+xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1b mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1c mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1e mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1f mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1g mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1h mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1i mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1j mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1k mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+xc1l mid vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
 
-* c2, 1.2 pf
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
-
-cw_mid mid vss 5f
-cw_vctrl vctrl vss 3f
+* c2 of 0.6 pf, about 0.75 pf with the vco and pump gates on vctrl
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 .ends lf

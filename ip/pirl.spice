@@ -1,6 +1,6 @@
 .subckt pirl ref rst_n ibias out vdd vss
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb ibias vctrl vdd vss cp
+xcp up upb dn dnb ibias vctrl dump dump vdd vss cp
 xlf vctrl vss lf
 xvco vctrl clk vdd vss vco
 xoutbuf clk out div_clk vdd vss outbuf

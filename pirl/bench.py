@@ -7,7 +7,7 @@ import numpy as np
 
 from pirl import measure, spice
 from pirl.post import TARGET_HZ, clock_edges, guarded, report, supply
-from pirl.waves import read_columns
+from pirl.waves import read_columns, read_printed
 
 PROBE_WINDOW = (10e-9, 40e-9)
 SEARCH_LOW = 0.3
@@ -83,6 +83,14 @@ def pump_mc(args):
     report("iup_ua", up * 1e6, digits=5)
     report("idn_ua", down * 1e6, digits=5)
     report("mismatch_pct", measure.mismatch_pct(up, down), digits=4)
+    report("signed_mismatch_pct", measure.signed_mismatch_pct(up, down), digits=4)
+
+
+def device_noise(values):
+    """Each device's output noise density from a noise summary, without the sources inside a device."""
+    names = [name for name in values if name.startswith("onoise") and name != "onoise_spectrum"]
+    return {name: values[name] for name in names
+            if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)}
 
 
 def pnoise(args):
@@ -102,6 +110,15 @@ def pnoise(args):
     report("ring_part_dbc", measure.dbc(ring), digits=4)
     report("drive_part_dbc", measure.dbc(drive), digits=4)
     report("l_1mhz_dbc", measure.dbc(ring + drive), digits=4)
+
+    summary = read_printed(spice.run_folder() / "stage_noise.txt")
+    devices = device_noise(summary)
+    resistors = [name for name in devices if name.startswith("onoise_r.xvco.")]
+    if "onoise_spectrum" not in summary:
+        raise measure.MeasurementError("stage noise summary has no total")
+    share = measure.noise_share(devices, summary["onoise_spectrum"], resistors)
+    print(f"note: {len(resistors)} res_high_po bodies and heads of the ring make noise in .noise")
+    report("resistor_share_pct", share * 100, digits=4)
 
 
 def main(argv=None):

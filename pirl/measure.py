@@ -121,6 +121,16 @@ def lock_time(edges, target, reference_period, window_cycles, tolerance_pct, sto
     return float(ends[index])
 
 
+def cycles_per_period(clock_edges, divided_edges, start):
+    """Clock edges between each pair of consecutive divided-clock edges after start."""
+    clock = np.asarray(clock_edges, dtype=float)
+    divided = np.asarray(divided_edges, dtype=float)
+    divided = divided[divided >= start]
+    if len(divided) < 2:
+        raise MeasurementError("fewer than two divided-clock edges after the start")
+    return np.diff(np.searchsorted(clock, divided))
+
+
 def period_averages(time, value, edges):
     """Mean of value over each interval between consecutive edges."""
     time, value = _checked(time, value)
@@ -162,6 +172,59 @@ def window_integral(time, value, start, stop):
     points = np.concatenate(([start], time[inner], [stop]))
     samples = np.interp(points, time, value)
     return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2.0))
+
+
+def phase_offsets(reference_edges, feedback_edges, start, stop):
+    """Feedback edge time less reference edge time, for each reference edge in [start, stop].
+
+    Each reference edge is paired with the nearest feedback edge, so the offset is positive when
+    feedback lags. Both clocks must run through the window.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    reference = reference[(reference >= start) & (reference <= stop)]
+    if len(reference) < 2 or len(feedback) < 2:
+        raise MeasurementError("fewer than two reference or feedback edges in the window")
+    index = np.clip(np.searchsorted(feedback, reference), 1, len(feedback) - 1)
+    before, after = feedback[index - 1], feedback[index]
+    nearest = np.where(np.abs(after - reference) < np.abs(reference - before), after, before)
+    spacing = float(np.median(np.diff(reference)))
+    offsets = nearest - reference
+    if np.any(np.abs(offsets) > spacing / 2):
+        raise MeasurementError("a reference edge has no feedback edge within half a period")
+    return offsets
+
+
+def duty_cycle(time, value, threshold, start, stop):
+    """Mean share of each period spent above threshold, over the complete pulses that start in [start, stop]."""
+    pulses = [(rise, fall) for rise, fall in high_pulses(time, value, threshold) if start <= rise <= stop]
+    if len(pulses) < 2:
+        raise MeasurementError("fewer than two complete pulses in the window")
+    rises = np.array([rise for rise, _ in pulses])
+    widths = np.array([fall - rise for rise, fall in pulses])
+    return float(np.mean(widths[:-1] / np.diff(rises)))
+
+
+def timing_spur_dbc(edges, start, stop, modulation):
+    """Sideband at the modulation frequency, in dBc, from the timing of the rising edges in [start, stop].
+
+    The edge times are fitted by least squares with a constant period and a sinusoid at the
+    modulation frequency together. The sinusoid's amplitude, over the period, gives the peak phase
+    deviation phi, and the sideband is phi / 2.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 8:
+        raise MeasurementError("fewer than eight rising edges in the spur window")
+    count = np.arange(len(inside), dtype=float)
+    slope, intercept = np.polyfit(count, inside, 1)
+    angle = 2 * np.pi * modulation * (intercept + slope * count)
+    basis = np.column_stack((np.ones_like(count), count, np.cos(angle), np.sin(angle)))
+    solution, *_ = np.linalg.lstsq(basis, inside - inside[0], rcond=None)
+    deviation = 2 * np.pi * math.hypot(solution[2], solution[3]) / solution[1]
+    if not deviation > 0:
+        raise MeasurementError("edge timing holds no component at the modulation frequency")
+    return 20.0 * math.log10(deviation / 2)
 
 
 def high_pulses(time, value, threshold):
@@ -216,7 +279,11 @@ def reversals(offsets, charges):
 
 
 def slope_ratio(offsets, charges, near=10e-12, far=100e-12, far_step=25e-12):
-    """Slope within near of zero over the slope at far, the smaller of the two sides."""
+    """Slope within near of zero over the slope at far, the smaller of the two sides.
+
+    A curve that falls at the far offset still gives a ratio; its sign errors are counted by
+    reversals and wrong_sign.
+    """
     offsets, charges = _sorted_curve(offsets, charges)
     if offsets[0] > -far or offsets[-1] < far:
         raise MeasurementError("charge curve does not reach the far offset on both sides")
@@ -228,8 +295,8 @@ def slope_ratio(offsets, charges, near=10e-12, far=100e-12, far_step=25e-12):
     for side in (1.0, -1.0):
         inner = (q(side * near) - q(0.0)) / (side * near)
         outer = (q(side * far) - q(side * (far - far_step))) / (side * far_step)
-        if outer <= 0:
-            raise MeasurementError("charge curve falls at the far offset")
+        if outer == 0:
+            raise MeasurementError("charge curve is flat at the far offset")
         ratios.append(inner / outer)
     return float(min(ratios))
 
@@ -269,6 +336,12 @@ def mismatch_pct(up, down):
     if np.any(up <= 0) or np.any(down <= 0):
         raise MeasurementError("pump currents must be positive magnitudes")
     return float(np.max(np.abs(up - down) / ((up + down) / 2.0)) * 100.0)
+
+
+def signed_mismatch_pct(up, down):
+    """(up - down) over their mean, in %, for one pair of currents given as positive magnitudes."""
+    mismatch_pct(up, down)
+    return float((up - down) / ((up + down) / 2.0) * 100.0)
 
 
 def bisect(probe, low, high, target, steps):
@@ -318,6 +391,23 @@ def tuning_phase_noise(sensitivity, density, offset):
     if sensitivity < 0 or density < 0 or offset <= 0:
         raise MeasurementError("tuning noise needs a sensitivity, a density and a positive offset")
     return (sensitivity * density) ** 2 / (2 * offset**2)
+
+
+def noise_share(contributions, total, selected):
+    """Share of the output noise power that the selected contributors make, from densities in V/rtHz.
+
+    The contributions must add up in power to the total within 1%, so a contributor that was not
+    read cannot pass unseen.
+    """
+    if not contributions or not total > 0:
+        raise MeasurementError("noise summary holds no contributions or no total")
+    missing = [name for name in selected if name not in contributions]
+    if missing or not selected:
+        raise MeasurementError(f"noise summary lacks {', '.join(missing) or 'the selected contributors'}")
+    power = sum(value**2 for value in contributions.values())
+    if abs(math.sqrt(power) / total - 1) > 0.01:
+        raise MeasurementError(f"contributions add up to {math.sqrt(power):.4g} V/rtHz against a total of {total:.4g}")
+    return sum(contributions[name] ** 2 for name in selected) / total**2
 
 
 def dbc(value):

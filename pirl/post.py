@@ -50,17 +50,21 @@ def tuning(args):
 def pump(args):
     columns = read_columns(run_folder() / "pump.txt", ["v(vctrl)", "iup", "idn"])
     vctrl = columns["v(vctrl)"]
-    if vctrl.min() > args.low + 1e-6 or vctrl.max() < args.high - 1e-6:
-        raise measure.MeasurementError(f"sweep covers {vctrl.min():.3f} to {vctrl.max():.3f} V only")
+    high = supply() - args.headroom if args.headroom is not None else args.high
+    if vctrl.min() > args.low + 1e-3 or vctrl.max() < high - 1e-3:
+        raise measure.MeasurementError(f"sweep covers {vctrl.min():.3f} to {vctrl.max():.3f} V only, not {args.low} to {high:.3f} V")
     if np.max(np.diff(np.sort(vctrl))) > 0.05 + 1e-6:
         raise measure.MeasurementError("sweep steps are wider than 50 mV")
-    for up, down, voltage in zip(columns["iup"], columns["idn"], vctrl):
+    inside = (vctrl >= args.low - 1e-3) & (vctrl <= high + 1e-3)
+    for up, down, voltage in zip(columns["iup"][inside], columns["idn"][inside], vctrl[inside]):
         print(f"note: vctrl {voltage:.3f} V  Iup {up * 1e6:.4f} uA  Idn {down * 1e6:.4f} uA")
-    report("mismatch_pct", measure.mismatch_pct(columns["iup"], columns["idn"]))
+    print(f"note: judged over {args.low} to {high:.3f} V")
+    report("mismatch_pct", measure.mismatch_pct(columns["iup"][inside], columns["idn"][inside]))
 
 
 def loop(args):
-    columns = read_columns(run_folder() / "loop.txt", ["time", "v(out)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)"])
+    columns = read_columns(run_folder() / "loop.txt",
+                           ["time", "v(out)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)", "v(ref)", "v(xdut.fb)"])
     time = columns["time"]
     vdd = supply()
     edges = clock_edges(time, columns["v(out)"], vdd)
@@ -83,6 +87,27 @@ def loop(args):
     report("power_mw", measure.window_mean(time, power, start, args.stop) * 1e3, digits=4)
     report("vctrl_v", measure.window_mean(time, vctrl, start, args.stop), digits=4)
 
+    # phase settling and output quality, figures with no row
+    offsets = measure.phase_offsets(clock_edges(time, columns["v(ref)"], vdd), clock_edges(time, columns["v(xdut.fb)"], vdd),
+                                    start, args.stop)
+    report("phase_offset_ps", np.mean(offsets) * 1e12, digits=4)
+    report("phase_drift_ps", np.ptp(offsets) * 1e12, digits=4)
+    report("duty_pct", measure.duty_cycle(time, columns["v(out)"], vdd / 2, start, args.stop) * 100, digits=4)
+    report("spur_dbc", measure.timing_spur_dbc(edges, start, args.stop, 1 / REFERENCE_PERIOD), digits=4)
+
+
+def divider_count(args):
+    columns = read_columns(run_folder() / "divider.txt", ["time", "v(div_clk)", "v(fb)"])
+    vdd = supply()
+    clock = clock_edges(columns["time"], columns["v(div_clk)"], vdd)
+    counts = measure.cycles_per_period(clock, clock_edges(columns["time"], columns["v(fb)"], vdd), args.start)
+    frequency = measure.window_frequency(clock, args.start, columns["time"][-1])
+    print(f"note: vco at {frequency.describe()}, {len(counts)} fb periods counted from {args.start * 1e9:.0f} ns")
+    report("fb_periods", len(counts))
+    report("f_vco_mhz", frequency.hz / 1e6)
+    report("cycles_min", int(counts.min()))
+    report("cycles_max", int(counts.max()))
+
 
 def guarded(handler, args):
     """Runs a testbench's measurement; a measurement that cannot be made prints an error and fails."""
@@ -104,10 +129,14 @@ def main(argv=None):
     sweep = benches.add_parser("pump")
     sweep.add_argument("--low", type=float, default=0.4)
     sweep.add_argument("--high", type=float, default=1.4)
+    sweep.add_argument("--headroom", type=float, help="judge up to this far below the supply, in place of --high")
     sweep.set_defaults(handler=pump)
     lock = benches.add_parser("loop")
     lock.add_argument("--stop", type=float, default=3e-6)
     lock.set_defaults(handler=loop)
+    count = benches.add_parser("divider_count")
+    count.add_argument("--start", type=float, default=20e-9)
+    count.set_defaults(handler=divider_count)
     args = parser.parse_args(argv)
     return guarded(args.handler, args)
 

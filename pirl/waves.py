@@ -37,3 +37,24 @@ def read_columns(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: holds a value that is not finite")
     return {name: table[:, header.index(name)] for name in names}
+
+
+def read_printed(path):
+    """Values of an ngspice "print all > file" of a one-point analysis, as name = number lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            if not equals:
+                raise ValueError
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a name = number line") from None
+    if not values:
+        raise MeasurementError(f"{path}: empty")
+    return values

@@ -13,3 +13,4 @@ yosys check -assert
 
 yosys stat -liberty $liberty
 yosys write_json build/div8.json
+yosys write_verilog -noattr build/div8.v

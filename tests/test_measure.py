@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from pirl import measure
-from pirl.waves import read_columns
+from pirl.bench import device_noise
+from pirl.waves import read_columns, read_printed
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -93,6 +94,92 @@ def test_window_mean():
         measure.window_mean(time, time, 1.0, 4.0)
 
 
+# phase settling, duty and spur
+
+REFERENCE = np.arange(100e-9, 500e-9, 20e-9)
+
+
+def test_phase_offset_sign_and_size():
+    offsets = measure.phase_offsets(REFERENCE, REFERENCE + 37e-12, 0.0, 1e-6)
+    assert offsets == pytest.approx(np.full(len(REFERENCE), 37e-12), abs=1e-18)
+    assert measure.phase_offsets(REFERENCE + 37e-12, REFERENCE, 0.0, 1e-6) == pytest.approx(np.full(len(REFERENCE), -37e-12), abs=1e-18)
+
+
+def test_phase_drift_over_window():
+    drift = np.linspace(0.0, 6.4e-12, len(REFERENCE))
+    offsets = measure.phase_offsets(REFERENCE, REFERENCE - 10e-12 + drift, 0.0, 1e-6)
+    assert np.ptp(offsets) == pytest.approx(6.4e-12, abs=1e-18)
+    assert np.mean(offsets) == pytest.approx(-10e-12 + 3.2e-12, abs=1e-18)
+
+
+def test_phase_offset_needs_feedback_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_offsets(REFERENCE, REFERENCE[:1], 0.0, 1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_offsets(REFERENCE, REFERENCE[::2], 0.0, 1e-6)
+
+
+def square(period, duty, stop, delays=None):
+    rises = np.arange(1e-9, stop - period, period)
+    if delays is not None:
+        rises = rises + delays(rises)
+    time, value = [0.0], [0.0]
+    for rise in rises:
+        for t, v in [(rise, 0.0), (rise + 20e-12, VDD), (rise + period * duty, VDD), (rise + period * duty + 20e-12, 0.0)]:
+            time.append(t)
+            value.append(v)
+    return np.array(time), np.array(value), rises
+
+
+def test_duty_cycle_of_known_clocks():
+    for duty in (0.4, 0.5, 0.55):
+        time, value, _ = square(2.5e-9, duty, 200e-9)
+        assert measure.duty_cycle(time, value, VDD / 2, 10e-9, 190e-9) == pytest.approx(duty, abs=1e-9)
+
+
+def test_duty_cycle_needs_pulses():
+    time, value, _ = square(2.5e-9, 0.5, 200e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cycle(time, value, VDD / 2, 300e-9, 400e-9)
+
+
+def test_spur_of_known_modulation():
+    levels = []
+    for amplitude in (0.5e-12, 1e-12):
+        _, _, rises = square(2.5e-9, 0.5, 420e-9, lambda t: amplitude * np.sin(2 * np.pi * 50e6 * t + 0.3))
+        spur = measure.timing_spur_dbc(rises, 10e-9, 410e-9 - 1e-12, 50e6)
+        assert spur == pytest.approx(20 * np.log10(np.pi * amplitude / 2.5e-9), abs=0.01)
+        levels.append(spur)
+    assert levels[1] - levels[0] == pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_ignores_other_frequencies():
+    _, _, rises = square(2.5e-9, 0.5, 420e-9, lambda t: 1e-12 * np.sin(2 * np.pi * 100e6 * t))
+    assert measure.timing_spur_dbc(rises, 10e-9, 410e-9 - 1e-12, 50e6) < -100
+
+
+def test_spur_needs_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.timing_spur_dbc(np.arange(5) * 2.5e-9, 0.0, 1e-6, 50e6)
+
+
+# divider count
+
+def test_cycles_per_period_of_a_divide_by_eight():
+    clock = np.arange(0.0, 100e-9, 1e-9)
+    divided = np.arange(0.3e-9, 100e-9, 8e-9)
+    assert list(measure.cycles_per_period(clock, divided, 0.0)) == [8] * 12
+
+
+def test_cycles_per_period_shows_a_missed_count():
+    clock = np.arange(0.0, 100e-9, 1e-9)
+    divided = np.concatenate((np.arange(0.3e-9, 40e-9, 8e-9), np.arange(39.3e-9, 100e-9, 8e-9)))
+    counts = measure.cycles_per_period(clock, divided, 0.0)
+    assert counts.min() == 7 and counts.max() == 8
+    with pytest.raises(measure.MeasurementError):
+        measure.cycles_per_period(clock, divided, 99e-9)
+
+
 # up and down pulses
 
 def test_updown_offset_of_known_pulses():
@@ -119,6 +206,12 @@ def test_swapped_charge_curve_has_wrong_sign():
     charges = -ICP * OFFSETS
     assert measure.wrong_sign(OFFSETS, charges) == 8
     assert measure.reversals(OFFSETS, charges) == len(OFFSETS) - 1
+    assert measure.slope_ratio(OFFSETS, charges) == pytest.approx(1.0)
+
+
+def test_flat_charge_curve_has_no_slope_ratio():
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_ratio(OFFSETS, np.zeros_like(OFFSETS))
 
 
 def test_dead_zone_gives_low_slope_ratio():
@@ -177,6 +270,13 @@ def test_mismatch_picks_the_worst_in_either_order():
     assert measure.mismatch_pct(up, down) == pytest.approx(expected)
     assert measure.mismatch_pct(up[::-1], down[::-1]) == pytest.approx(expected)
     assert measure.mismatch_pct(down, up) == pytest.approx(expected)
+
+
+def test_signed_mismatch_keeps_the_sign():
+    assert measure.signed_mismatch_pct(20.5e-6, 20e-6) == pytest.approx(0.5 / 20.25 * 100)
+    assert measure.signed_mismatch_pct(20e-6, 20.5e-6) == pytest.approx(-0.5 / 20.25 * 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.signed_mismatch_pct(20e-6, -20e-6)
 
 
 def test_mismatch_rejects_bad_currents():
@@ -257,3 +357,31 @@ def test_not_a_number_fails():
 def test_missing_column_fails():
     with pytest.raises(measure.MeasurementError):
         read_columns(CASES / "clock_400mhz.txt", ["time", "v(clk)"])
+
+
+# noise summary
+
+def test_resistor_share_of_known_summary():
+    values = read_printed(CASES / "stage_noise.txt")
+    devices = device_noise(values)
+    assert sorted(devices) == ["onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8", "onoise_r.xvco.xrw1.rbody"]
+    assert measure.noise_share(devices, values["onoise_spectrum"], ["onoise_r.xvco.xrw1.rbody"]) == pytest.approx(0.36)
+    assert measure.noise_share(devices, values["onoise_spectrum"], ["onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8"]) == pytest.approx(0.64)
+
+
+def test_noise_share_must_add_up():
+    devices = {"onoise_r.a": 3e-7, "onoise.m.b": 4e-7}
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_share(devices, 6e-7, ["onoise_r.a"])
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_share(devices, 5e-7, [])
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_share(devices, 5e-7, ["onoise_r.c"])
+
+
+def test_noise_summary_must_parse(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        read_printed(tmp_path / "missing.txt")
+    (tmp_path / "garbled.txt").write_text("onoise_spectrum = 5e-7\nonoise_r.a 3e-7\n")
+    with pytest.raises(measure.MeasurementError):
+        read_printed(tmp_path / "garbled.txt")

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -33,6 +34,14 @@ def test_pump_mismatch_of_known_sweep(cases, capsys):
     assert figures(capsys.readouterr().out)["mismatch_pct"] == pytest.approx(0.6 / 19.9 * 100, rel=1e-5)
 
 
+def test_pump_mismatch_below_the_supply(cases, capsys):
+    assert post.main(["pump", "--headroom", "0.5"]) == 0
+    top = 1.3 - 0.4
+    up, down = 20 * (1 - 0.02 * top), 20 * (1 + 0.01 * top)
+    assert figures(capsys.readouterr().out)["mismatch_pct"] == pytest.approx((down - up) / ((up + down) / 2) * 100, rel=1e-5)
+    assert post.main(["pump", "--headroom", "0.37"]) == 1
+
+
 def test_pump_sweep_must_cover_the_range(cases, capsys):
     assert post.main(["pump", "--high", "1.5"]) == 1
     assert "error:" in capsys.readouterr().out
@@ -45,6 +54,10 @@ def test_loop_figures_of_known_run(cases, capsys):
     assert found["lock_time_ns"] == pytest.approx(900)
     assert 3.6 < found["ripple_mv"] < 4.0
     assert found["power_mw"] == pytest.approx(0.9)
+    assert found["phase_offset_ps"] == pytest.approx(30, abs=1e-6)
+    assert found["phase_drift_ps"] == pytest.approx(0, abs=1e-6)
+    assert found["duty_pct"] == pytest.approx(45, abs=1e-6)
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(math.pi * 0.5e-12 / 2.5e-9), abs=0.05)
 
 
 def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):

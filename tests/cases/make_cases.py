@@ -9,11 +9,11 @@ VDD = 1.8
 EDGE = 100e-12
 
 
-def clock_corners(period, rises, stop):
-    """Corner points of a trapezoidal clock with the given rising-edge starts and 50% duty."""
+def clock_corners(period, rises, stop, duty=0.5):
+    """Corner points of a trapezoidal clock with the given rising-edge starts."""
     points = [(0.0, 0.0)]
     for rise in rises:
-        fall = rise + period / 2
+        fall = rise + period * duty
         points += [(rise, 0.0), (rise + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
     points.append((stop, 0.0))
     return np.array(points)
@@ -66,14 +66,29 @@ def main():
     idn = 20e-6 * (1.0 + 0.01 * (vctrl - 0.4))
     write("pump.txt", ["v(vctrl)", "iup", "idn"], [vctrl, iup, idn])
 
+    # loop from power-up: 390 MHz, then 400 MHz from 500 ns with 45% duty and 0.5 ps of edge timing
+    # modulation at 50 MHz (a spur of 20 log10(pi * 0.5 ps / 2.5 ns) = -64.04 dBc); fb lags ref by 30 ps
     slow_until = 500e-9
     stop = 1.21e-6
     rises = list(np.arange(1e-9, slow_until, 1 / 390e6))
-    rises += list(np.arange(rises[-1] + 2.5e-9, stop - 2.5e-9, 2.5e-9))
-    out = clock_corners(2.5e-9, rises, stop)
-    vctrl = 0.9 + 0.002 * np.sin(2 * np.pi * 50e6 * out[:, 0])
-    write("loop.txt", ["time", "v(out)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)"],
-          [out[:, 0], out[:, 1], vctrl, np.full(len(out), VDD), np.full(len(out), -0.5e-3)])
+    locked = np.arange(rises[-1] + 2.5e-9, stop - 2.5e-9, 2.5e-9)
+    rises = np.array(rises + list(locked + 0.5e-12 * np.sin(2 * np.pi * 50e6 * locked)))
+    out = clock_corners(2.5e-9, rises, stop, duty=0.45)
+    reference_rises = np.arange(100e-9, stop - 20e-9, 20e-9)
+    reference = clock_corners(20e-9, reference_rises, stop)
+    feedback = clock_corners(20e-9, reference_rises + 30e-12, stop)
+    grid = np.union1d(np.union1d(out[:, 0], reference[:, 0]), feedback[:, 0])
+    vctrl = 0.9 + 0.002 * np.sin(2 * np.pi * 50e6 * grid)
+    write("loop.txt", ["time", "v(out)", "v(xdut.vctrl)", "v(vdd)", "i(vdd)", "v(ref)", "v(xdut.fb)"],
+          [grid, np.interp(grid, out[:, 0], out[:, 1]), vctrl, np.full(len(grid), VDD), np.full(len(grid), -0.5e-3),
+           np.interp(grid, reference[:, 0], reference[:, 1]), np.interp(grid, feedback[:, 0], feedback[:, 1])])
+
+    # noise summary of one delay stage at 1 MHz: a resistor of 3 and a transistor of 4 (1e-7 V/rtHz),
+    # each with one inner source, adding up to 5
+    summary = {"frequency": 1e6, "inoise_spectrum": 5e-7, "onoise_spectrum": 5e-7,
+               "onoise_r.xvco.xrw1.rbody": 3e-7, "onoise_r.xvco.xrw1.rbody_thermal": 3e-7,
+               "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8": 4e-7, "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8.id": 4e-7}
+    (HERE / "stage_noise.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in summary.items()))
 
 
 if __name__ == "__main__":
