@@ -71,6 +71,105 @@ changed plan. The last column names the testbench, test or run of this project t
        allowed, to shorten acquisition.
      - lock_time_tt and lock_time_slow rows of the loop testbench
 
+
+Review of the first loop as built
+---------------------------------
+
+The findings F1 to F4 are those of "Design review of the plan" (Review of the first loop as built),
+made by reading the first landing and re-measuring its waveforms. Each is answered in the design
+and covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Lock at ss_cold took 2660 ns against 3000 on the schematic, over the 2.4 us budget, and
+       extraction slows the ring.
+     - high
+     - Icp 30 uA, R 8.5 kOhm, C1 21 pF, C2 0.6 pF (design failures, "Lock time at ss_cold over its
+       budget"), and the ring retuned on its extracted wiring. The phase margin with the sampling
+       delay, from pirl/loop.py with the Kvco slope that the deadzone testbench's search measured
+       on the extracted ring at lock (754, 495 and 818 MHz/V), Icp of 30 uA, R at its corner and
+       C2 with 0.15 pF of gate load, is 54.9, 58.1 and 53.1 degrees at tt, ss_cold and ff_hot,
+       with crossovers of 3.76, 2.75 and 3.71 MHz.
+     - lock_time_tt and lock_time_slow on the extracted core (README); tests/test_loop.py
+   * - F2
+     - At ss_cold the phase was still moving at 3 us, and no figure showed it.
+     - medium
+     - The loop's post script prints the static phase offset from ref to fb (phase_offset_ps),
+       its peak-to-peak drift over the last 20 reference cycles (phase_drift_ps), out's duty cycle
+       (duty_pct) and the 50 MHz spur from out's edge timing (spur_dbc), as figures with no row.
+     - tests of phase_offsets, duty_cycle and timing_spur_dbc on synthetic clocks with a known
+       offset, drift, duty and modulation, and of the loop post script on tests/cases/loop.txt
+   * - F3
+     - The folded mismatch of pump_mc reads about 2.6 sigma of the signed spread as three sigma.
+     - low
+     - The locked row is unchanged; pump_mc also prints signed_mismatch_pct, whose mean and sigma
+       the README states.
+     - test_signed_mismatch_keeps_the_sign
+   * - F4
+     - Nothing showed that the ring's res_high_po devices make noise in .noise.
+     - low
+     - The pnoise testbench prints the share of the delay stage's noise at 1 MHz that the ring's
+       poly resistors make (resistor_share_pct), from ngspice's noise summary, and fails if the
+       contributions do not add up to the total within 1%.
+     - tests of noise_share and read_printed on tests/cases/stage_noise.txt
+
+Review of the drawn-core plan
+-----------------------------
+
+The findings D1 to D5 are those of "Design review of the plan" (Review of the drawn-core plan).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A fault in the schematic of a drawn block is never seen by signoff/pirl.toml, which
+       simulates the extracted layout and runs no LVS.
+     - high
+     - The circuit fault goes into the PFD, which stays schematic (tests/faults/
+       pfd_outputs_swapped.patch, caught by deadzone_sign). The layout fault goes into
+       layout/cp.tcl (tests/faults/cp_mirror_gate.patch, built by make and caught by LVS).
+     - faults check of signoff/pirl.toml and signoff/pump.toml
+   * - D2
+     - A tuning testbench that loads the VCO with outbuf and kit flip-flops has cells without a
+       layout, which fails every row of kind analog.
+     - high
+     - bench/tuning_vco.sp holds only the drawn VCO, with the first inverter of each outbuf chain
+       and its next stage written as devices in the deck.
+     - tuning rows of signoff/vco.toml
+   * - D3
+     - The ring's maximum at ss, 1.62 V, -20 C with low resistors came within 0.5% of the
+       divider's derated path in ss_n40C_1v60.
+     - high
+     - The tuning curve was flattened above lock and the ring retuned after extraction; the
+       ring's shortest period at every corner and crossing is set beside the divider's path in the
+       Liberty of the same process in "Crossings".
+     - make divider-path and make crossings (divider_count), recorded in "Crossings"
+   * - D4
+     - The filter was never simulated at a crossing.
+     - medium
+     - make crossings runs the loop from power-up at each of the four crossings.
+     - "Crossings"
+   * - D5
+     - The pump's range at a 1.62 V crossing ends at 1.4 V, beyond the PMOS stack's headroom.
+     - low
+     - The pump testbench sweeps 0.4 V to vdd - 0.37 V; pump_mismatch judges 0.4 to 1.4 V at tt,
+       and the crossing record judges 0.4 V to vdd - 0.37 V (pump_range).
+     - test_pump_mismatch_below_the_supply; "Crossings"
+
 Run times
 ---------
 

@@ -1,7 +1,7 @@
 # longest register-to-register path of the mapped divider in each of the kit's liberty corners,
 # with an ideal clock of 0.1 ns slew, for comparison with the vco's shortest period
 
-set corners {ss_n40C_1v60 ss_100C_1v60 ss_n40C_1v76 tt_025C_1v80 ff_100C_1v65 ff_n40C_1v95}
+set corners {ss_n40C_1v60 ss_100C_1v60 ss_n40C_1v76 tt_025C_1v80 ff_100C_1v65 ff_100C_1v95 ff_n40C_1v95}
 set derate 1.05
 
 foreach corner $corners {
