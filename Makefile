@@ -3,7 +3,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN = cp lf vco
 
-.PHONY: all div8 layout test lock check crossings divider-path
+.PHONY: all div8 layout test lock check crossings divider-path filter-values
 
 all: div8 layout
 
@@ -34,6 +34,11 @@ crossings: div8 layout divider-path
 	signoff sim crossings/pirl.toml loop tuning cpamp deadzone pump_range divider_count \
 	  --corner $(CROSSINGS) --out build/crossings >build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# outside ci: the drawn filter's r, c1 and c2, extracted, at the three corners, for pirl/loop.py
+filter-values: layout
+	signoff sim crossings/pirl.toml filter --corner tt,ss_cold,ff_hot --out build/filter \
+	  >build/filter.log 2>&1; status=$$?; cat build/filter.log; exit $$status
 
 divider-path: div8
 	sta -no_init -exit scripts/divider_path.tcl >build/divider_path.log 2>&1; \

@@ -10,7 +10,7 @@ never runs them. `make crossings` runs every testbench named below once at each 
 Every figure on this page comes from one run: `make crossings` on commit 51ef4d6 on 2026-12-23
 (signoff sim on 8 cores, one ngspice thread a run), with cp, lf and vco as extracted layouts
 (capacitance only) and pfd, outbuf and the divider as schematics. Nothing on this page failed.
-The divider's paths come from `make divider-path` on the same commit.
+The divider's paths come from `make divider-path` on commit b5d8bf3, whose design is that of 51ef4d6.
 
 .. list-table::
    :header-rows: 1

@@ -15,9 +15,9 @@ Pump current and loop filter
    and C2 of 1.2 pF. To bring the lock time at ss_cold within its 2.4 us budget, Icp is 30 uA
    (ibias times 3), R is 8.5 kOhm, C1 is 21 pF as twelve 1.75 pF units and C2 is 0.6 pF, about
    0.75 pF with the gates on vctrl (design failures, "Lock time at ss_cold over its budget"). The
-   crossover is 3.0 to 3.7 MHz over the three corners instead of 2.5 MHz, and the phase margin
-   with the sampling delay is 53 to 58 degrees by the calculation in pirl/loop.py from the
-   extracted ring's Kvco slope at lock (design review, F1).
+   crossover is 2.9 to 3.7 MHz over the three corners instead of 2.5 MHz, and the phase margin
+   with the sampling delay is 53.7 to 58.2 degrees by the calculation in pirl/loop.py from the
+   extracted ring's Kvco slope at lock and the extracted filter (design review, F1).
 
 Dump-node buffer
    The buffer's output sink is 50 uA with ten output units, so that it keeps 20 uA in its output
@@ -49,6 +49,16 @@ Kit cells without junction areas
 
 Open points
 -----------
+
+Lock time at tt against its budget
+   "PIRL architecture" (Loop budget) budgets 1.8 us at tt and 2.4 us at ss_cold. In the landing
+   run on the extracted core, ss_cold locks in 2220 ns, within its budget, but tt takes 1960 ns
+   (1800 ns on the schematic); both rows, at most 3000 ns, are met. The tail is the settling after
+   vctrl's first overshoot (39 mV at tt, from vctrl averaged over 20 ns in that run's waveform),
+   with a time constant near R C1, about 190 ns, down to the 0.5 mV that the 0.1% window of the
+   lock definition allows. Shortening it means a higher zero (smaller R C1) with the crossover
+   raised to keep the phase margin, or less overshoot; neither was tried in this landing, and the
+   model of the next stage is the place to choose between them before lf is drawn again.
 
 MIM extraction
    Magic's extraction of this kit counts the metal4 over each MIM top plate as coupling to the

@@ -93,11 +93,13 @@ and covered as the last column says.
        extraction slows the ring.
      - high
      - Icp 30 uA, R 8.5 kOhm, C1 21 pF, C2 0.6 pF (design failures, "Lock time at ss_cold over its
-       budget"), and the ring retuned on its extracted wiring. The phase margin with the sampling
-       delay, from pirl/loop.py with the Kvco slope that the deadzone testbench's search measured
-       on the extracted ring at lock (754, 495 and 818 MHz/V), Icp of 30 uA, R at its corner and
-       C2 with 0.15 pF of gate load, is 54.9, 58.1 and 53.1 degrees at tt, ss_cold and ff_hot,
-       with crossovers of 3.76, 2.75 and 3.71 MHz.
+       budget"), and the ring retuned on its extracted wiring. Lock at ss_cold took 2140 ns on the
+       schematic before the VCO was drawn, and takes 2220 ns on the extracted core. The phase
+       margin with the sampling delay, from pirl/loop.py, is 55.1, 58.2 and 53.7 degrees at tt,
+       ss_cold and ff_hot, with crossovers of 3.74, 2.88 and 3.68 MHz. Its inputs are the Kvco
+       slope of the deadzone testbench's last four search points near lock on the extracted ring
+       in the landing run (753, 520 and 818 MHz/V), Icp of 30 uA, and R, C1 and C2 of the
+       extracted filter from make filter-values, C2 with 0.15 pF of estimated gate load.
      - lock_time_tt and lock_time_slow on the extracted core (README); tests/test_loop.py
    * - F2
      - At ss_cold the phase was still moving at 3 us, and no figure showed it.
@@ -173,12 +175,14 @@ The findings D1 to D5 are those of "Design review of the plan" (Review of the dr
 Run times
 ---------
 
-Measured in one run: `.ci/run` on a clean clone of commit afb1f9b on 2026-12-23 with an empty HOME,
+Measured in one run: `.ci/run` on a clean clone of commit b5d8bf3 on 2026-12-23 with an empty HOME,
 on this machine's 8 cores. signoff ran the benches side by side, each ngspice run on one thread
-(``set num_threads=1``). A loop run's time is read from signoff's logs for that corner, from the
+(``set num_threads=1``). A loop run's time is read from signoff's files for that corner, from the
 write of build/signoff/pirl/spec/loop/CORNER/run.sp to the last write of run.log beside it, and
-includes the time it shared the cores with the other benches. All three loop runs are on the
-schematic; the extracted core is not drawn yet, so R3's 30-minute case has not been run.
+includes the time it shared the cores with the other benches. cp, lf and vco are their extracted
+layouts (capacitance only) in every run of signoff/pirl.toml, so these are the extracted-core
+times that R3 was about. A schematic run of the same commit ran beside this one at low priority
+(nice 19), so that it took cores only when CI left them idle.
 
 .. list-table::
    :header-rows: 1
@@ -187,21 +191,27 @@ schematic; the extracted core is not drawn yet, so R3's 30-minute case has not b
      - Netlist
      - Time
    * - loop testbench at tt (3.01 us from power-up)
-     - schematic
-     - 8 min 16 s, under the 20-minute aim for tt on one thread
+     - extracted core
+     - 797 s (13 min 17 s), under R3's 30 minutes and signoff's time-out of 60 minutes
    * - loop testbench at ss_cold
-     - schematic
-     - 8 min 6 s
+     - extracted core
+     - 792 s (13 min 12 s)
    * - loop testbench at ff_hot
-     - schematic
-     - 8 min 25 s
+     - extracted core
+     - 814 s (13 min 34 s)
    * - spec check of ``signoff run signoff/pirl.toml`` (every bench at its corners, 30 mismatch
        samples of pump_mc)
-     - schematic
-     - 696 s, as signoff reported it
-   * - faults check (two planted measurement-code slips)
-     - none (pytest)
-     - 1 s, as signoff reported it
-   * - whole CI (``.ci/run``: packages, divider synthesis, pytest, signoff run, pending list)
-     - schematic
-     - 11 min 40 s wall time (``time``), against R6's 55 minutes once the core is drawn
+     - extracted core
+     - 976 s, as signoff reported it
+   * - faults check of signoff/pirl.toml (two measurement-code slips and the PFD fault, which
+       reruns deadzone_sign at three corners)
+     - extracted core
+     - 689 s, as signoff reported it
+   * - signoff/pump.toml and signoff/vco.toml (extraction, LVS, both DRC decks, their benches,
+       the layout fault)
+     - extracted
+     - 37 s and 14 s, the sums of the check times that signoff reported
+   * - whole CI (``.ci/run``: packages, divider synthesis, layout, pytest, three signoff runs,
+       pending list)
+     - extracted core
+     - 28 min 24 s wall time (``/usr/bin/time``), against R6's 55 minutes

@@ -84,6 +84,14 @@ Lock time at ss_cold over its budget
    buffer's sink to 50 uA so that it keeps 20 uA in its output stage with the down current alone
    steered. Lock then took 2140 ns at ss_cold on the schematic.
 
+Lock time at tt over its budget, not mended
+   On the extracted core (the landing run), tt locks in 1960 ns against the 1.8 us budget of "PIRL
+   architecture" (Loop budget), although ss_cold meets its 2.4 us. vctrl overshoots by about 39 mV
+   after its slew and settles with a time constant near R C1 (about 190 ns) to within the 0.5 mV
+   that the 0.1% lock window allows. The rows (at most 3000 ns) are met; the fix, a higher zero
+   with the crossover raised to hold the phase margin, is open (departures, "Lock time at tt
+   against its budget").
+
 Buffer offset
    A five-transistor buffer left 5 to 15 mV of systematic offset between the dump node and vctrl,
    from the drain-voltage mismatch of its load at about 35 dB of gain. It became a two-stage
