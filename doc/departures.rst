@@ -60,6 +60,11 @@ Lock time at tt against its budget
    raised to keep the phase margin, or less overshoot; neither was tried in this landing, and the
    model of the next stage is the place to choose between them before lf is drawn again.
 
+LVS while drawing
+   While the blocks were drawn, `signoff extract` wrote the extracted netlists but printed no LVS
+   verdict, so the match of each drawn block was read from `signoff run signoff/pump.toml --only
+   lvs` (and vco.toml). The LVS items in the README's runs come from the full `signoff run`.
+
 MIM extraction
    Magic's extraction of this kit counts the metal4 over each MIM top plate as coupling to the
    metal3 bottom plate, about 0.08 fF/um2, which the top plate shields in silicon. The extracted
