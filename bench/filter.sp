@@ -2,7 +2,7 @@ loop filter element values from its admittance at vctrl
 
 * the filter is r in series with c1, with c2 across; seen from vctrl its admittance is
 * y = s c2 + s c1 / (1 + s r c1)
-* at 1 khz (w r c1 near 1e-3) im(y)/w is c1 + c2 within 1e-6
+* at 1 khz (w r c1 near 1.2e-3) im(y)/w is c1 + c2 within 2e-6
 * at 1 ghz (w r c1 near 1e3) re(y) is 1/r within 1e-6 and im(y)/w is c2 plus c1/(w r c1)^2
 * biased at half the supply, near the locked control voltage of every corner
 vdrive vctrl 0 dc {vdd/2} ac 1

@@ -325,8 +325,8 @@ def zero_crossing(offsets, charges):
     raise MeasurementError("net charge does not cross zero")
 
 
-def mismatch_pct(up, down):
-    """Worst of abs(up - down) over their mean, in %, for currents given as positive magnitudes."""
+def _relative_mismatch(up, down):
+    """(up - down) over their mean, for currents given as positive magnitudes, as an array."""
     up = np.atleast_1d(np.asarray(up, dtype=float))
     down = np.atleast_1d(np.asarray(down, dtype=float))
     if up.shape != down.shape or up.size == 0:
@@ -335,13 +335,20 @@ def mismatch_pct(up, down):
         raise MeasurementError("pump current is not finite")
     if np.any(up <= 0) or np.any(down <= 0):
         raise MeasurementError("pump currents must be positive magnitudes")
-    return float(np.max(np.abs(up - down) / ((up + down) / 2.0)) * 100.0)
+    return (up - down) / ((up + down) / 2.0)
+
+
+def mismatch_pct(up, down):
+    """Worst of abs(up - down) over their mean, in %, for currents given as positive magnitudes."""
+    return float(np.max(np.abs(_relative_mismatch(up, down))) * 100.0)
 
 
 def signed_mismatch_pct(up, down):
     """(up - down) over their mean, in %, for one pair of currents given as positive magnitudes."""
-    mismatch_pct(up, down)
-    return float((up - down) / ((up + down) / 2.0) * 100.0)
+    mismatch = _relative_mismatch(up, down)
+    if mismatch.size != 1:
+        raise MeasurementError("the signed mismatch takes one pair of currents")
+    return float(mismatch[0] * 100.0)
 
 
 def bisect(probe, low, high, target, steps):
