@@ -3,9 +3,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN = cp lf vco
 
-.PHONY: all div8 layout test lock check crossings divider-path filter-values
+.PHONY: all div8 layout model test lock check crossings divider-path filter-values flow records
 
-all: div8 layout
+all: div8 layout model
 
 div8: build/div8.spice
 
@@ -25,6 +25,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+model: build/model/pirl_model
+
+build/model/pirl_model: model/pirl.sv
+	mkdir -p build/model
+	verilator --binary -O2 --top-module pirl_model --Mdir build/model -o pirl_model model/pirl.sv >build/model.log 2>&1 \
+	  || { cat build/model.log; exit 1; }
+
 test:
 	python3 -m pytest -q tests
 
@@ -40,6 +47,20 @@ filter-values: layout
 	signoff sim crossings/pirl.toml filter --corner tt,ss_cold,ff_hot --out build/filter \
 	  >build/filter.log 2>&1; status=$$?; cat build/filter.log; exit $$status
 
+# outside ci: the model's lock time and jitter over 20 seeds, its tuning linearity and a long
+# phase-noise spectrum, on a fresh run of the model testbench at the three corners
+RECORDS_LABEL = make records on $(shell git describe --always --dirty) of $(shell date -u +%F)
+records: div8 layout model
+	signoff sim signoff/pirl.toml model --corner tt,ss_cold,ff_hot --out build/records >build/records.log 2>&1; \
+	  status=$$?; cat build/records.log; [ $$status -eq 0 ] || exit $$status
+	python3 -m pirl.records build/records --label "$(RECORDS_LABEL)"
+
+# outside ci: the divider's openroad flow alone, with its runs in build/flow
+flow:
+	mkdir -p build
+	signoff sim signoff/pirl.toml flow --out build/flow >build/flow.log 2>&1; \
+	  status=$$?; cat build/flow.log; exit $$status
+
 divider-path: div8
 	sta -no_init -exit scripts/divider_path.tcl >build/divider_path.log 2>&1; \
 	  status=$$?; cat build/divider_path.log; exit $$status
@@ -47,6 +68,6 @@ divider-path: div8
 lock: div8
 	signoff sim signoff/pirl.toml loop --corner tt
 
-check: div8 layout test
+check: div8 layout model test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

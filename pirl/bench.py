@@ -47,6 +47,14 @@ def pump_currents(vctrl):
     return values["iup"], values["idn"]
 
 
+def reset_pulses(columns):
+    """Reset delay (the shorter of the up and dn pulses) and skew (up less dn) at zero offset."""
+    threshold = supply() / 2
+    up_width = measure.mean_width(columns["time"], columns["v(up)"], threshold)
+    down_width = measure.mean_width(columns["time"], columns["v(dn)"], threshold)
+    return min(up_width, down_width), up_width - down_width
+
+
 def deadzone(args):
     vctrl = locked_control()
     charges = []
@@ -59,11 +67,9 @@ def deadzone(args):
         charges.append(charge)
         print(f"note: offset {offset:+d} ps net charge {charge * 1e15:+.4f} fC")
         if offset == 0:
-            threshold = supply() / 2
-            up_width = measure.mean_width(columns["time"], columns["v(up)"], threshold)
-            down_width = measure.mean_width(columns["time"], columns["v(dn)"], threshold)
-            report("reset_delay_ps", min(up_width, down_width) * 1e12, digits=4)
-            report("skew_ps", (up_width - down_width) * 1e12, digits=3)
+            reset_delay, skew = reset_pulses(columns)
+            report("reset_delay_ps", reset_delay * 1e12, digits=4)
+            report("skew_ps", skew * 1e12, digits=3)
 
     offsets = np.array(OFFSETS_PS) * 1e-12
     report("zero_charge_fc", charges[OFFSETS_PS.index(0)] * 1e15, digits=4)
@@ -94,7 +100,16 @@ def device_noise(values):
 
 
 def pnoise(args):
-    vctrl = locked_control()
+    estimate = phase_noise(locked_control())
+    report("stage_jitter_fs", estimate["stage_jitter_fs"], digits=4)
+    report("ring_part_dbc", estimate["ring_part_dbc"], digits=4)
+    report("drive_part_dbc", estimate["drive_part_dbc"], digits=4)
+    report("l_1mhz_dbc", estimate["l_1mhz_dbc"], digits=4)
+    report("resistor_share_pct", estimate["resistor_share_pct"], digits=4)
+
+
+def phase_noise(vctrl):
+    """Phase-noise estimate at 1 MHz offset from .noise of one stage and of the gate drive at vctrl."""
     values = spice.simulate("bench/pnoise.sp", "pnoise", {"vctrl_lock": vctrl})
     needed = ["f_lock_mhz", "slew_v_per_ns", "noise_vrms", "kb_mhz_per_v", "drive_noise_nv"]
     missing = [name for name in needed if name not in values]
@@ -106,10 +121,6 @@ def pnoise(args):
     drive = measure.tuning_phase_noise(values["kb_mhz_per_v"] * 1e6, values["drive_noise_nv"] * 1e-9, NOISE_OFFSET)
     print("note: an estimate from .noise of one delay stage and of the gate drive at the locked bias, "
           "not a periodic noise analysis")
-    report("stage_jitter_fs", stage_jitter * 1e15, digits=4)
-    report("ring_part_dbc", measure.dbc(ring), digits=4)
-    report("drive_part_dbc", measure.dbc(drive), digits=4)
-    report("l_1mhz_dbc", measure.dbc(ring + drive), digits=4)
 
     summary = read_printed(spice.run_folder() / "stage_noise.txt")
     devices = device_noise(summary)
@@ -118,7 +129,9 @@ def pnoise(args):
         raise measure.MeasurementError("stage noise summary has no total")
     share = measure.noise_share(devices, summary["onoise_spectrum"], resistors)
     print(f"note: {len(resistors)} res_high_po bodies and heads of the ring make noise in .noise")
-    report("resistor_share_pct", share * 100, digits=4)
+    return {"frequency_hz": frequency, "l_1mhz": ring + drive, "stage_jitter_fs": stage_jitter * 1e15,
+            "ring_part_dbc": measure.dbc(ring), "drive_part_dbc": measure.dbc(drive),
+            "l_1mhz_dbc": measure.dbc(ring + drive), "resistor_share_pct": share * 100}
 
 
 def main(argv=None):

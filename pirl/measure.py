@@ -421,3 +421,53 @@ def dbc(value):
     if not value > 0:
         raise MeasurementError("phase noise must be positive")
     return 10.0 * math.log10(value)
+
+
+def integrated_jitter(edges, low, high):
+    """RMS time error (s) of a clock's rising edges within the offset band [low, high] (Hz).
+
+    The time error is each edge less the straight line fitted through all of them, sampled once a
+    period. Its one-sided spectrum, from a Hann-windowed FFT, is summed over the band.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 16 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("jitter needs at least 16 rising edges in rising order")
+    if not 0 < low < high:
+        raise MeasurementError("jitter band must be positive and rising")
+    index = np.arange(len(edges), dtype=float)
+    period, offset = np.polyfit(index, edges, 1)
+    if edges[-1] - edges[0] < 1.0 / low:
+        raise MeasurementError(f"record of {(edges[-1] - edges[0]) * 1e6:.4g} us is shorter than 1/{low:g} Hz")
+    if high > 0.5 / period:
+        raise MeasurementError("jitter band reaches beyond half the clock frequency")
+    error = edges - (offset + period * index)
+    window = np.hanning(len(error))
+    spectrum = np.abs(np.fft.rfft(error * window)) ** 2 * 2 * period / np.sum(window**2)
+    frequency = np.fft.rfftfreq(len(error), d=period)
+    band = (frequency >= low) & (frequency <= high)
+    return math.sqrt(np.sum(spectrum[band]) / (len(error) * period))
+
+
+def phase_noise_spectrum(edges, segment):
+    """Single-sideband phase noise (1/Hz) of a clock from its rising edges, against offset (Hz).
+
+    The time error against the straight line through all edges is cut into Hann-windowed segments
+    of the given number of edges, half overlapped, whose one-sided spectra are averaged (Welch).
+    L(f) is half the phase spectrum, (2 pi f0)^2 S_t(f) / 2.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if segment < 16 or len(edges) < 2 * segment or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("phase noise needs two segments of rising edges in rising order")
+    index = np.arange(len(edges), dtype=float)
+    period, offset = np.polyfit(index, edges, 1)
+    error = edges - (offset + period * index)
+    window = np.hanning(segment)
+    starts = range(0, len(error) - segment + 1, segment // 2)
+    spectra = []
+    for start in starts:
+        piece = error[start:start + segment]
+        piece = piece - np.mean(piece)
+        spectra.append(np.abs(np.fft.rfft(piece * window)) ** 2 * 2 * period / np.sum(window**2))
+    frequency = np.fft.rfftfreq(segment, d=period)
+    timing = np.mean(spectra, axis=0)
+    return frequency[1:], (2 * math.pi / period) ** 2 * timing[1:] / 2

@@ -1,9 +1,11 @@
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pirl import measure
+from pirl.measure import MeasurementError
 from pirl.bench import device_noise
 from pirl.waves import read_columns, read_printed
 
@@ -385,3 +387,44 @@ def test_noise_summary_must_parse(tmp_path):
     (tmp_path / "garbled.txt").write_text("onoise_spectrum = 5e-7\nonoise_r.a 3e-7\n")
     with pytest.raises(measure.MeasurementError):
         read_printed(tmp_path / "garbled.txt")
+
+
+PERIOD_400MHZ = 2.5e-9
+
+
+def test_jitter_of_a_tone_inside_and_outside_the_band():
+    index = np.arange(80000)
+    for frequency, expected in ((1e6, 1e-12 / math.sqrt(2)), (50e6, 0.0)):
+        edges = index * PERIOD_400MHZ + 1e-12 * np.sin(2 * math.pi * frequency * index * PERIOD_400MHZ)
+        assert measure.integrated_jitter(edges, 10e3, 25e6) == pytest.approx(expected, abs=1e-15)
+
+
+def test_jitter_scales_with_the_error_and_ignores_a_frequency_offset():
+    index = np.arange(80000)
+    tone = np.sin(2 * math.pi * 2e6 * index * PERIOD_400MHZ)
+    small = measure.integrated_jitter(index * PERIOD_400MHZ + 1e-12 * tone, 10e3, 25e6)
+    large = measure.integrated_jitter(index * 1.01 * PERIOD_400MHZ + 2e-12 * tone, 10e3, 25e6)
+    assert large == pytest.approx(2 * small, rel=1e-3)
+
+
+def test_jitter_needs_a_long_enough_record():
+    edges = np.arange(1000) * PERIOD_400MHZ
+    with pytest.raises(MeasurementError):
+        measure.integrated_jitter(edges, 10e3, 25e6)
+    with pytest.raises(MeasurementError):
+        measure.integrated_jitter(edges[::-1], 1e6, 25e6)
+
+
+def test_phase_noise_of_white_timing_error():
+    index = np.arange(200000)
+    sigma = 1e-12
+    edges = index * PERIOD_400MHZ + np.random.default_rng(3).normal(0, sigma, len(index))
+    offsets, level = measure.phase_noise_spectrum(edges, 20000)
+    expected = (2 * math.pi / PERIOD_400MHZ) ** 2 * sigma**2 * PERIOD_400MHZ
+    assert np.mean(level) == pytest.approx(expected, rel=0.03)
+    assert offsets[0] == pytest.approx(1 / (20000 * PERIOD_400MHZ))
+
+
+def test_phase_noise_needs_two_segments():
+    with pytest.raises(MeasurementError):
+        measure.phase_noise_spectrum(np.arange(30000) * PERIOD_400MHZ, 20000)
