@@ -36,17 +36,22 @@ dict set p l 17.3
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc2 {*}$p
 
-# c1 array, 4 by 3
+# c1 array, 4 by 3 less the ends of the middle row
+# The two empty places sit opposite each other about the centre, so the ten units keep
+# their centroid there. The middle row's units join the vss planes of both gaps.
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set p w 29.6
 dict set p l 29.6
-set suffixes {a b c d e f g h i j k l}
+set suffixes {a b c d e f g h i j}
+set unit 0
 for {set row 0} {$row < 3} {incr row} {
     for {set column 0} {$column < 4} {incr column} {
+        if {$row == 1 && ($column == 0 || $column == 3)} continue
         set x [expr {$arrayX + $column * $unitPitchX}]
         set y [expr {$row * $unitPitchY}]
         box values $x $y $x $y
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1[lindex $suffixes [expr {$row * 4 + $column}]] {*}$p
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1[lindex $suffixes $unit] {*}$p
+        incr unit
     }
 }
 
