@@ -171,6 +171,43 @@ Blackbox cells without directions
    Yosys's check reported the flip-flop outputs as undriven, because the kit cells were read as
    blackboxes without port directions. The Liberty file is now read with read_liberty -lib first.
 
+Hold repair on the reset input
+   In the first flow run, hold repair put a 1.09 ns delay chain on rst_n to meet its removal check,
+   which took the slow corner's setup slack down to 0.08 ns. The release of rst_n is asynchronous
+   and happens once after power-up. From the reset state only stage 0 loads a 1, so a release that
+   one flop misses delays fb by one clock and leaves the count legal. The SDC therefore sets a
+   false path for hold from rst_n, and recovery is still timed (scripts/flow/div8.sdc).
+
+Core too small for the power grid
+   A 30 um square core stopped pdngen with PDN-0185, because no met5 strap fitted. The core is
+   40 um square in a 50 um die.
+
+Model
+-----
+
+Model locked 100 ns early
+   The first model at tt locked in 1860 ns against the transistors' 1960 ns (design with twelve
+   C1 units). A 300 ns transistor run of the loop at tt that saved up, dn and vctrl showed up
+   asserted from 125 ns while vctrl stayed at ground until about 165 ns, because the pump's source
+   bias settles slowly after power-up. The pump alone from power-up (bench/model_startup.sp)
+   reaches half its source current at 170 ns at tt. The model testbench now measures each
+   current's share of its final value after power-up, and the model scales the pump by it. The
+   model's lock at tt moved to 1920 ns.
+
+Tuning sweep short of the supply
+   The model's tuning sweep stepped by 100 mV from 0 V and stopped at 1.6 and 1.9 V at the 1.62 and
+   1.98 V corners, and the model testbench refused it. The sweep's last point is now the supply.
+
+Lock at tt over its budget
+   The lock at tt took 1960 ns on the extracted core against the 1.8 us budget of "PIRL
+   architecture" (Loop budget), with a tail near R C1. The model, run on the block figures of the
+   tt run of that design with R and C1 scaled, gave 1920 ns as drawn, 1600 ns with C1 at 0.8 times
+   (phase margin 51.8 degrees) and 2040 ns with R at 1.2 times. With ten units in place of twelve
+   it gave 1700 ns at tt, 1900 ns at ss_cold and 1420 ns at ff_hot, with phase margins of 52.4,
+   53.8 and 50.4 degrees from pirl/loop.py. C1 is now ten units, a 4 by 3 array without the ends
+   of its middle row, so its centroid stays at the centre. The transistor figures of that design
+   are in the README.
+
 Testbenches
 -----------
 

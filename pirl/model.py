@@ -147,7 +147,8 @@ def run_model(parameters, name, stop, seed, trace_stop=RUN_STOP):
     """Runs the model from power-up; returns its rising edges and its trace of vctrl."""
     if not MODEL.is_file():
         raise measure.MeasurementError(f"{MODEL} is missing; run make model")
-    folder = Path(parameters).parent
+    parameters = Path(parameters).resolve()
+    folder = parameters.parent
     edges_path, trace_path = folder / f"{name}_edges.txt", folder / f"{name}_trace.txt"
     command = [str(MODEL), f"+params={parameters}", f"+edges={edges_path}", f"+trace={trace_path}",
                f"+stop={stop:.6e}", f"+trace_stop={trace_stop:.6e}", f"+seed={seed}"]
