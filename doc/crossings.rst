@@ -7,10 +7,11 @@ them the other ways that the specified ranges allow. They are [[corner]] entries
 crossings/pirl.toml, which includes signoff/pirl.toml and adds two testbenches of its own, so CI
 never runs them. `make crossings` runs every testbench named below once at each crossing.
 
-Every figure on this page comes from one run: `make crossings` on commit 51ef4d6 on 2026-12-23
-(signoff sim on 8 cores, one ngspice thread a run), with cp, lf and vco as extracted layouts
-(capacitance only) and pfd, outbuf and the divider as schematics. Nothing on this page failed.
-The divider's paths come from `make divider-path` on commit b5d8bf3, whose design is that of 51ef4d6.
+Every figure on this page comes from one run: `make crossings` on the tree of commit 2307058 on
+2026-12-23 (signoff sim on 8 cores, one ngspice thread a run), with cp, lf and vco as extracted
+layouts (capacitance only) and pfd, outbuf and the divider as schematics. Nothing on this page
+failed. The divider's paths come from `make divider-path` on commit b5d8bf3, whose divider and
+ring are those of 2307058; only C1 differs.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,7 @@ The divider's paths come from `make divider-path` on commit b5d8bf3, whose desig
 Loop from power-up
 ------------------
 
-The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground.
+The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground, with C1 of ten units.
 
 .. list-table::
    :header-rows: 1
@@ -56,22 +57,22 @@ The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground.
      - fast_cold_high_passives
      - Limit
    * - freq_error_pct (lock)
-     - 8.35e-7
-     - 3.07e-7
-     - 0.00161
-     - 0.00124
+     - 2.27e-8
+     - 6.07e-7
+     - 1.17e-4
+     - 2.34e-5
      - at most 0.1
    * - lock_time_ns
-     - 1740
-     - 1720
-     - 2200
-     - 2180
+     - 1680
+     - 1520
+     - 1900
+     - 1900
      - at most 3000
    * - ripple_mv
      - 0.360
      - 0.210
      - 0.155
-     - 0.140
+     - 0.138
      - at most 5
    * - vctrl_v (locked)
      - 0.965
@@ -88,14 +89,14 @@ The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground.
    * - phase_offset_ps, ref to fb
      - -28.1
      - 0.84
-     - 0.22
-     - 5.28
+     - -3.46
+     - 1.84
      -
    * - phase_drift_ps, last 20 cycles
-     - 0.003
-     - 0.019
-     - 6.27
-     - 4.68
+     - 0.0001
+     - 0.016
+     - 0.49
+     - 0.10
      -
    * - duty_pct of out
      - 48.2
@@ -106,13 +107,14 @@ The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground.
    * - spur_dbc at 50 MHz
      - -60.0
      - -67.8
-     - -80.6
-     - -72.9
+     - -74.4
+     - -68.4
      -
 
 The largest filter with the lowest loop gain (fast_hot_low_supply and fast_cold_high_passives)
-locks last and is still moving by 5 to 6 ps over the last 20 reference cycles, as ss_cold was in
-the first landing. The smallest filter (slow_cold_low_passives) has the largest ripple and spur.
+locks last, in 1900 ns. With twelve C1 units the same crossings took 2200 and 2180 ns and were
+still moving by 5 to 6 ps over the last 20 reference cycles (make crossings on commit 51ef4d6).
+The smallest filter (slow_cold_low_passives) has the largest ripple and spur.
 
 Blocks
 ------
@@ -206,8 +208,8 @@ prove that the divider counts the ring's fastest clock. The ring's shortest peri
 vdd, is therefore set beside the divider's longest path in the kit's Liberty. The path is the
 correction path into the first flop (clock to Q of stage 1, clkinv_1, a21oi_1, setup of stage 0)
 of the netlist that Yosys maps, timed by OpenSTA with an ideal clock of 0.1 ns slew and a 5%
-derate (scripts/divider_path.tcl). The flow of the divider, with its clock tree and wires, is
-not built yet.
+derate (scripts/divider_path.tcl). The routed divider, with its clock tree and wires, is timed
+by the flow testbench (see the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -271,5 +273,6 @@ Against ss_n40C_1v60 alone, as "PIRL architecture" (Crossings) states the rule, 
 shortest period exceeds the derated path at both 1.62 V slow rows (1.514 ns at the closest), but
 not at the 1.98 V or fast rows, where the ring runs on faster transistors or a higher supply than
 that Liberty describes. The flow's slow corner (ss_n40C_1v60) therefore meets the ring at 1.514 ns,
-so the flow can time the divider at 1.5 ns there, and the 1.98 V slow case stands on the
-ss_n40C_1v76 row above.
+so the flow times the divider at 1.5 ns there, and the 1.98 V slow case stands on the
+ss_n40C_1v76 row above. The flow's fast corner (ff_n40C_1v95) is timed again after routing at
+0.889 ns, the shortest period of all, at fast_cold_high_passives.

@@ -12,12 +12,12 @@ Departures
 
 Pump current and loop filter
    "PIRL architecture" (Loop budget) plans Icp of 20 uA (ibias times 2), R of 9 kOhm, C1 of 20 pF
-   and C2 of 1.2 pF. To bring the lock time at ss_cold within its 2.4 us budget, Icp is 30 uA
-   (ibias times 3), R is 8.5 kOhm, C1 is 21 pF as twelve 1.75 pF units and C2 is 0.6 pF, about
-   0.75 pF with the gates on vctrl (design failures, "Lock time at ss_cold over its budget"). The
-   crossover is 2.9 to 3.7 MHz over the three corners instead of 2.5 MHz, and the phase margin
-   with the sampling delay is 53.7 to 58.2 degrees by the calculation in pirl/loop.py from the
-   extracted ring's Kvco slope at lock and the extracted filter (design review, F1).
+   and C2 of 1.2 pF. To bring the lock time within its budgets, Icp is 30 uA (ibias times 3), R is
+   8.5 kOhm, C1 is 17.5 pF as ten 1.75 pF units and C2 is 0.6 pF, about 0.8 pF at tt with the
+   pump's and the ring's gates and wiring on vctrl (design failures, "Lock time at ss_cold over
+   its budget" and "C1 chosen with the model"). The crossover is 3.0 to 3.8 MHz over the three
+   corners instead of 2.5 MHz, and the phase margin with the sampling delay is 50.4 to 53.8
+   degrees (the model testbench's loop_stability row, in the run that the README names).
 
 Dump-node buffer
    The buffer's output sink is 50 uA with ten output units, so that it keeps 20 uA in its output
@@ -50,15 +50,37 @@ Kit cells without junction areas
 Open points
 -----------
 
-Lock time at tt against its budget
-   "PIRL architecture" (Loop budget) budgets 1.8 us at tt and 2.4 us at ss_cold. In the landing
-   run on the extracted core, ss_cold locks in 2220 ns, within its budget, but tt takes 1960 ns
-   (1800 ns on the schematic); both rows, at most 3000 ns, are met. The tail is the settling after
-   vctrl's first overshoot (39 mV at tt, from vctrl averaged over 20 ns in that run's waveform),
-   with a time constant near R C1, about 190 ns, down to the 0.5 mV that the 0.1% window of the
-   lock definition allows. Shortening it means a higher zero (smaller R C1) with the crossover
-   raised to keep the phase margin, or less overshoot; neither was tried in this landing, and the
-   model of the next stage is the place to choose between them before lf is drawn again.
+Model fault and the agreement goal
+   signoff's faults check takes no goal ("fails = 'goals' is not a check that can catch a
+   fault"), so the planted model fault cannot be aimed at model_agreement_tt_pct, which the
+   architecture names for it. tests/test_model.py runs the model on the block figures of a tt run
+   (tests/cases/model_params_tt.txt) and holds its lock time within 15% of the transistors' lock
+   time of the same design, 1680 ns. It catches the planted slip, which moves the model's lock to
+   2900 ns, and stands in for the goal in the faults check. The item is listed in signoff/pending
+   with a reason that starts with 'tool:'.
+
+What the model leaves out
+   The model reads static curves: the ring's f(vctrl) with its load, the pump's Iup(vctrl) and
+   Idn(vctrl) at DC, the detector's reset delay and skew at zero offset, the filter's R, C1 and
+   C2, and the pump's start-up from power-up. The ring follows vctrl at once, the pump's switching
+   edges and charge injection are not modelled, and the capacitance that the pump and the ring add
+   to vctrl is read from an AC analysis at the ring's DC operating point, which is an estimate for
+   a node that switches. The phase noise is a random walk of the ring's phase sized from the
+   .noise estimate, with no flicker term. Its lock time agrees with the transistors' within 1.2%
+   at tt, 3.3% at ss_cold and 0% at ff_hot in the run that the README names.
+
+Divider reset removal
+   The flow's SDC sets a false path for hold from rst_n, so its removal check is not timed, and
+   recovery is. The release is asynchronous and happens once after power-up, and from the reset
+   state only stage 0 loads a 1, so a release that one flop misses delays fb by one clock (design
+   failures, "Hold repair on the reset input").
+
+Divider clock per corner
+   The flow's SDC clocks the divider at 1.5 ns, the slow corners' limit (the ring's shortest
+   period against ss_n40C_1v60 is 1.514 ns), and both corners of the flow are repaired at that
+   period. After routing, the flow testbench times the divider again one corner at a time with the
+   routed parasitics: ss_n40C_1v60 at 1.5 ns and ff_n40C_1v95 at 0.889 ns, the ring's shortest
+   period at any corner or crossing ("Crossings"). The rows take the worse of the two.
 
 LVS while drawing
    While the blocks were drawn, `signoff extract` wrote the extracted netlists but printed no LVS

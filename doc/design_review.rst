@@ -32,8 +32,8 @@ changed plan. The last column names the testbench, test or run of this project t
      - div8 is a four-flop Johnson counter with self-correction and asynchronous reset, with one
        gate before the first flop. The tuning testbench prints the VCO's maximum (f_max_mhz),
        which must stay below 667 MHz at ss_cold.
-     - f_max_mhz of the tuning testbench; the divider runs as transistors in the loop testbench.
-       The divider's slack rows wait for its flow (listed in signoff/pending).
+     - f_max_mhz of the tuning testbench; the divider runs as transistors in the loop testbench;
+       divider_setup and divider_hold from the flow testbench
    * - R3
      - The loop testbench on the extracted core needs about 30 minutes on one thread, which equals
        signoff's default limit for a run, and a time-out fails four rows at that corner.
@@ -93,14 +93,15 @@ and covered as the last column says.
        extraction slows the ring.
      - high
      - Icp 30 uA, R 8.5 kOhm, C1 21 pF, C2 0.6 pF (design failures, "Lock time at ss_cold over its
-       budget"), and the ring retuned on its extracted wiring. Lock at ss_cold took 2140 ns on the
-       schematic before the VCO was drawn, and takes 2220 ns on the extracted core. The phase
-       margin with the sampling delay, from pirl/loop.py, is 55.1, 58.2 and 53.7 degrees at tt,
-       ss_cold and ff_hot, with crossovers of 3.74, 2.88 and 3.68 MHz. Its inputs are the Kvco
-       slope of the deadzone testbench's last four search points near lock on the extracted ring
-       in the landing run (753, 520 and 818 MHz/V), Icp of 30 uA, and R, C1 and C2 of the
-       extracted filter from make filter-values, C2 with 0.15 pF of estimated gate load.
-     - lock_time_tt and lock_time_slow on the extracted core (README); tests/test_loop.py
+       budget"), and the ring retuned on its extracted wiring. Later C1 became 17.5 pF in ten
+       units, after the model showed a shorter settling tail with it (design failures, "C1 chosen
+       with the model"). Lock at ss_cold takes 1840 ns on the extracted core in the README's
+       run. The phase margin with the sampling delay is the model testbench's loop_stability row:
+       52.4, 53.8 and 50.4 degrees at tt, ss_cold and ff_hot, with crossovers of 3.75, 3.01 and
+       3.68 MHz, from the Kvco slope at lock, Icp at lock and the extracted filter with the pump's
+       and the ring's capacitance on vctrl, each measured at that corner.
+     - lock_time_tt, lock_time_slow and loop_stability on the extracted core (README);
+       tests/test_loop.py
    * - F2
      - At ss_cold the phase was still moving at 3 us, and no figure showed it.
      - medium
@@ -175,14 +176,14 @@ The findings D1 to D5 are those of "Design review of the plan" (Review of the dr
 Run times
 ---------
 
-Measured in one run: `.ci/run` on a clean clone of commit b5d8bf3 on 2026-12-23 with an empty HOME,
+Measured in one run: `.ci/run` on a clean clone of commit 1b7905a on 2026-12-23 with an empty HOME,
 on this machine's 8 cores. signoff ran the benches side by side, each ngspice run on one thread
-(``set num_threads=1``). A loop run's time is read from signoff's files for that corner, from the
-write of build/signoff/pirl/spec/loop/CORNER/run.sp to the last write of run.log beside it, and
-includes the time it shared the cores with the other benches. cp, lf and vco are their extracted
-layouts (capacitance only) in every run of signoff/pirl.toml, so these are the extracted-core
-times that R3 was about. A schematic run of the same commit ran beside this one at low priority
-(nice 19), so that it took cores only when CI left them idle.
+(``set num_threads=1``). A run's time is read from signoff's files for that corner, from the write
+of its deck (run.sp) or command (command.log.cmd) to the last write of its log, and includes the
+time it shared the cores with the other benches. cp, lf and vco are their extracted layouts
+(capacitance only) in every run of signoff/pirl.toml, so these are the extracted-core times that
+R3 was about. A schematic run of the same commit ran beside this one at low priority (nice 19),
+so that it took cores only when CI left them idle.
 
 .. list-table::
    :header-rows: 1
@@ -192,26 +193,35 @@ times that R3 was about. A schematic run of the same commit ran beside this one 
      - Time
    * - loop testbench at tt (3.01 us from power-up)
      - extracted core
-     - 797 s (13 min 17 s), under R3's 30 minutes and signoff's time-out of 60 minutes
+     - 855 s (14 min 15 s), under R3's 30 minutes and signoff's time-out of 60 minutes
    * - loop testbench at ss_cold
      - extracted core
-     - 792 s (13 min 12 s)
+     - 804 s (13 min 24 s)
    * - loop testbench at ff_hot
      - extracted core
-     - 814 s (13 min 34 s)
+     - 824 s (13 min 44 s)
+   * - model testbench at tt, ss_cold and ff_hot (block sweeps in ngspice, then the model to
+       205 us)
+     - extracted core
+     - 376 s, 346 s and 376 s
+   * - divider and flow testbenches
+     - RTL, gates, routed layout
+     - 2 s and 61 s
    * - spec check of ``signoff run signoff/pirl.toml`` (every bench at its corners, 30 mismatch
        samples of pump_mc)
      - extracted core
-     - 976 s, as signoff reported it
-   * - faults check of signoff/pirl.toml (two measurement-code slips and the PFD fault, which
-       reruns deadzone_sign at three corners)
+     - 1188 s, as signoff reported it
+   * - faults check of signoff/pirl.toml (two measurement-code slips, the model slip that its test
+       catches, the divider fault, the PFD fault, which reruns deadzone_sign at three corners, and
+       the filter fault, which reruns the model testbench at three corners)
      - extracted core
-     - 689 s, as signoff reported it
+     - 1000 s, as signoff reported it
    * - signoff/pump.toml and signoff/vco.toml (extraction, LVS, both DRC decks, their benches,
        the layout fault)
      - extracted
-     - 37 s and 14 s, the sums of the check times that signoff reported
-   * - whole CI (``.ci/run``: packages, divider synthesis, layout, pytest, three signoff runs,
-       pending list)
+     - 36 s and 18 s, the sums of the check times that signoff reported
+   * - whole CI (``.ci/run``: packages, divider synthesis, layout, model build, pytest, three
+       signoff runs, pending list)
      - extracted core
-     - 28 min 24 s wall time (``/usr/bin/time``), against R6's 55 minutes
+     - 37 min 18 s wall time (``/usr/bin/time``), against R6's 55 minutes and over the aim of 30
+       minutes

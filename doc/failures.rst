@@ -84,13 +84,12 @@ Lock time at ss_cold over its budget
    buffer's sink to 50 uA so that it keeps 20 uA in its output stage with the down current alone
    steered. Lock then took 2140 ns at ss_cold on the schematic.
 
-Lock time at tt over its budget, not mended
-   On the extracted core (the landing run), tt locks in 1960 ns against the 1.8 us budget of "PIRL
-   architecture" (Loop budget), although ss_cold meets its 2.4 us. vctrl overshoots by about 39 mV
-   after its slew and settles with a time constant near R C1 (about 190 ns) to within the 0.5 mV
-   that the 0.1% lock window allows. The rows (at most 3000 ns) are met; the fix, a higher zero
-   with the crossover raised to hold the phase margin, is open (departures, "Lock time at tt
-   against its budget").
+Lock time at tt over its budget
+   With twelve C1 units (21 pF) on the extracted core, tt locked in 1960 ns against the 1.8 us
+   budget of "PIRL architecture" (Loop budget), although ss_cold met its 2.4 us. vctrl overshot by
+   about 39 mV after its slew and settled with a time constant near R C1 (about 190 ns) to within
+   the 0.5 mV that the 0.1% lock window allows. The rows (at most 3000 ns) were met. It was mended
+   with the model, by C1 of ten units (Model, "C1 chosen with the model").
 
 Buffer offset
    A five-transistor buffer left 5 to 15 mV of systematic offset between the dump node and vctrl,
@@ -198,7 +197,16 @@ Tuning sweep short of the supply
    The model's tuning sweep stepped by 100 mV from 0 V and stopped at 1.6 and 1.9 V at the 1.62 and
    1.98 V corners, and the model testbench refused it. The sweep's last point is now the supply.
 
-Lock at tt over its budget
+Fine steps of the tuning sweep miss the schematic's lock at ff_hot (open)
+   The model testbench sweeps the ring in 20 mV steps from 0.7 to 1.2 V only, where every lock of
+   the extracted core falls (0.84 to 1.07 V at the corners, 0.92 to 0.97 V at the crossings), and
+   it refuses a lock that lies less than 50 mV inside that band. On the schematic, whose drawn
+   blocks carry no wire load, the ring locks at 0.734 V at ff_hot, so the schematic run of the
+   README refused the model there. CI was not affected. The fine steps should follow the lock found
+   in the coarse steps. That change is not made in this landing, because it moves the model's
+   figures in CI.
+
+C1 chosen with the model
    The lock at tt took 1960 ns on the extracted core against the 1.8 us budget of "PIRL
    architecture" (Loop budget), with a tail near R C1. The model, run on the block figures of the
    tt run of that design with R and C1 scaled, gave 1920 ns as drawn, 1600 ns with C1 at 0.8 times
