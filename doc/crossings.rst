@@ -7,8 +7,9 @@ them the other ways that the specified ranges allow. They are [[corner]] entries
 crossings/pirl.toml, which includes signoff/pirl.toml and adds two testbenches of its own, so CI
 never runs them. `make crossings` runs every testbench named below once at each crossing.
 
-Every figure on this page comes from one run: `make crossings` on the tree of commit 2307058 on
-2026-12-23 (signoff sim on 8 cores, one ngspice thread a run), with cp, lf and vco as extracted
+Every figure on this page comes from one run: `make crossings` on 2026-12-23 on the working tree
+that was then committed unchanged as commit 2307058 (signoff sim on 8 cores, one ngspice thread a
+run), with cp, lf and vco as extracted
 layouts (capacitance only) and pfd, outbuf and the divider as schematics. Nothing on this page
 failed. The divider's paths come from `make divider-path` on commit b5d8bf3, whose divider and
 ring are those of 2307058; only C1 differs.
