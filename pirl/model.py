@@ -172,6 +172,11 @@ def lock_figures(edges, trace):
     return error, locked, vctrl
 
 
+def jitter(edges):
+    """Integrated jitter of a model run over its settled part, as the jitter_ps figure defines it."""
+    return measure.integrated_jitter(edges[edges >= JITTER_START], *JITTER_BAND)
+
+
 def characterise():
     """Every block figure that the model reads, from this corner's netlists."""
     tuning = vco_curve()
@@ -221,10 +226,10 @@ def model(args):
     report("crossover_mhz", crossover / 1e6, digits=4)
     report("phase_margin_deg", margin, digits=4)
 
-    jitter = measure.integrated_jitter(edges[edges >= JITTER_START], *JITTER_BAND)
+    settled = jitter(edges)
     print(f"note: jitter integrated from {JITTER_BAND[0] / 1e3:g} kHz to {JITTER_BAND[1] / 1e6:g} MHz over "
           f"{(JITTER_STOP - JITTER_START) * 1e6:g} us of the run; it rests on the .noise estimate of the ring")
-    report("jitter_ps", jitter * 1e12, digits=4)
+    report("jitter_ps", settled * 1e12, digits=4)
 
 
 def main(argv=None):

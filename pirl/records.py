@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pirl import measure, model
-from pirl.post import REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES, guarded
+from pirl.post import REFERENCE_PERIOD, TARGET_HZ, guarded
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SEEDS = range(1, 21)
@@ -27,12 +27,12 @@ def corner_supplies():
 def seed_statistics(parameters, folder):
     locks, jitters = [], []
     for seed in SEEDS:
-        edges, _ = model.run_model(parameters, f"seed{seed:02d}", model.JITTER_STOP, seed)
-        locked = measure.lock_time(edges, TARGET_HZ, REFERENCE_PERIOD, WINDOW_CYCLES, TOLERANCE_PCT, model.LOCK_STOP)
+        edges, trace = model.run_model(parameters, f"seed{seed:02d}", model.JITTER_STOP, seed)
+        _, locked, _ = model.lock_figures(edges, trace)
         if locked is None:
             raise measure.MeasurementError(f"{folder}: seed {seed} does not lock by {model.LOCK_STOP * 1e6:g} us")
         locks.append(locked)
-        jitters.append(measure.integrated_jitter(edges[edges >= model.JITTER_START], *model.JITTER_BAND))
+        jitters.append(model.jitter(edges))
     return np.array(locks), np.array(jitters)
 
 
