@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from pirl import measure, spice
-from pirl.post import TARGET_HZ, clock_edges, guarded, report, supply
+from pirl.run import TARGET_HZ, clock_edges, guarded, report, supply
 from pirl.waves import read_columns, read_printed
 
 PROBE_WINDOW = (10e-9, 40e-9)

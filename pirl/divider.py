@@ -11,7 +11,7 @@ from pathlib import Path
 
 from pirl import spice
 from pirl.measure import MeasurementError
-from pirl.post import guarded
+from pirl.run import guarded
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = "rtl/div8.sv"

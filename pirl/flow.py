@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from pirl.measure import MeasurementError
-from pirl.post import guarded, report
+from pirl.run import guarded, report
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "scripts/flow/config.mk"

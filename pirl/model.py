@@ -11,7 +11,7 @@ import numpy as np
 
 from pirl import loop, measure, spice
 from pirl.bench import PROBE_WINDOW, phase_noise, reset_pulses
-from pirl.post import (REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES, clock_edges, guarded,
+from pirl.run import (REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES, clock_edges, guarded,
                        report, supply)
 from pirl.waves import read_columns
 

@@ -1,38 +1,14 @@
 """Figures from the waveforms that the testbench decks write into their run folder."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from pirl import measure
+from pirl.run import (REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES, clock_edges, guarded, report,
+                       run_folder, supply)
 from pirl.waves import read_columns
-
-TARGET_HZ = 400e6
-REFERENCE_PERIOD = 20e-9
-WINDOW_CYCLES = 20
-TOLERANCE_PCT = 0.1
-
-
-def run_folder():
-    return Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
-def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise measure.MeasurementError("SIGNOFF_VDD is not set")
-    return float(value)
-
-
-def clock_edges(time, value, vdd):
-    return measure.rising_edges(time, value, vdd / 2, hysteresis=vdd / 10)
-
-
-def report(name, value, digits=6):
-    print(f"{name} = {value:.{digits}g}")
 
 
 def tuning(args):
@@ -107,16 +83,6 @@ def divider_count(args):
     report("f_vco_mhz", frequency.hz / 1e6)
     report("cycles_min", int(counts.min()))
     report("cycles_max", int(counts.max()))
-
-
-def guarded(handler, args):
-    """Runs a testbench's measurement; a measurement that cannot be made prints an error and fails."""
-    try:
-        handler(args)
-    except measure.MeasurementError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
 
 
 def main(argv=None):

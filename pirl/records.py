@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pirl import measure, model
-from pirl.post import REFERENCE_PERIOD, TARGET_HZ, guarded
+from pirl.run import REFERENCE_PERIOD, TARGET_HZ, guarded
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SEEDS = range(1, 21)

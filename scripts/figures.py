@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pirl import bench, measure, model
-from pirl.post import REFERENCE_PERIOD, TARGET_HZ, guarded
+from pirl.run import REFERENCE_PERIOD, TARGET_HZ, guarded
 from pirl.waves import read_columns
 
 LIMITS = ROOT / "signoff" / "pirl.limits.toml"

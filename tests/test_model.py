@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pirl import measure, model
-from pirl.post import REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES
+from pirl.run import REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES
 
 CASES = model.ROOT / "tests" / "cases"
 
