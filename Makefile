@@ -47,13 +47,16 @@ filter-values: layout
 	signoff sim crossings/pirl.toml filter --corner tt,ss_cold,ff_hot --out build/filter \
 	  >build/filter.log 2>&1; status=$$?; cat build/filter.log; exit $$status
 
-# outside ci: the model's lock time and jitter over 20 seeds, its tuning linearity and a long
-# phase-noise spectrum, on a fresh run of the model testbench at the three corners
+# outside ci: the model's lock time and jitter over 20 seeds in each setting, its tuning linearity
+# and a long phase-noise spectrum, on a fresh run of the model testbench at the three corners, beside
+# the transistors' narrow lock from power-up at tt
 RECORDS_LABEL = make records on $(shell git describe --always --dirty) of $(shell date -u +%F)
 records: div8 layout model
 	signoff sim signoff/pirl.toml model --corner tt,ss_cold,ff_hot --out build/records >build/records.log 2>&1; \
 	  status=$$?; cat build/records.log; [ $$status -eq 0 ] || exit $$status
-	python3 -m pirl.records build/records --label "$(RECORDS_LABEL)"
+	signoff sim crossings/pirl.toml loop_narrow --corner tt --out build/records_narrow >build/records_narrow.log 2>&1; \
+	  status=$$?; cat build/records_narrow.log; [ $$status -eq 0 ] || exit $$status
+	python3 -m pirl.records build/records --narrow-loop build/records_narrow/spec/loop_narrow/tt --label "$(RECORDS_LABEL)"
 
 # outside ci: the divider's openroad flow alone, with its runs in build/flow
 flow:
@@ -68,6 +71,16 @@ divider-path: div8
 lock: div8
 	signoff sim signoff/pirl.toml loop --corner tt
 
+# the configurations run side by side, each into its own log, which is printed whole when all are done
 check: div8 layout model test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@mkdir -p build/check; rm -f build/check/*; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; \
+	    echo "$$name: signoff run took $$(( $$(date +%s) - start )) s" >build/check/$$name.time ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	cat build/check/*.time; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

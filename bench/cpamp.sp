@@ -13,14 +13,16 @@ rup upsrc up 1k
 rupb upbsrc upb 1k
 rdn dnsrc dn 1k
 rdnb dnbsrc dnb 1k
+vbw bwsrc 0 0
+rbw bwsrc bw 1k
 
 vset vctrl 0 0.9
 
 * closed loop, for the offset
-xclosed up upb dn dnb ibias2 vctrl closed closed vdd 0 cp
+xclosed up upb dn dnb ibias2 bw bwb2 vctrl closed closed vdd 0 cp
 
 * loop opened between the buffer output and its sense input, which are ports of the drawn cell
-xopen up upb dn dnb ibias vctrl dump feedback vdd 0 cp
+xopen up upb dn dnb ibias bw bwb vctrl dump feedback vdd 0 cp
 vinj feedback dump dc 0 ac 1
 
 .control
@@ -38,21 +40,25 @@ let level = v(vdd)
 set supply = "$&level"
 
 * steering states: 0 idle, 1 up alone to vctrl (the buffer sources the down current),
-* 2 down alone from vctrl (the buffer sinks the up current)
-foreach state 0 1 2
+* 2 down alone from vctrl (the buffer sinks the up current), 3 and 4 as 1 and 2 in the narrow setting
+foreach state 0 1 2 3 4
+  alter vbw dc = 0
+  if $state > 2
+    alter vbw dc = $supply
+  end
   if $state = 0
     alter vup dc = 0
     alter vupb dc = $supply
     alter vdn dc = 0
     alter vdnb dc = $supply
   end
-  if $state = 1
+  if $state = 1 | $state = 3
     alter vup dc = $supply
     alter vupb dc = 0
     alter vdn dc = 0
     alter vdnb dc = $supply
   end
-  if $state = 2
+  if $state = 2 | $state = 4
     alter vup dc = 0
     alter vupb dc = $supply
     alter vdn dc = $supply

@@ -3,25 +3,39 @@ PIRL dead zone, net pump charge per reference cycle at one phase offset
 vdd vdd 0 {vdd}
 iibias vdd ibias 10u
 
-* reference leads feedback by offset
+* reference, as in the loop
 vref refsrc 0 pulse(0 {vdd} {5n} 100p 100p 9.9n 20n)
-vfb fbsrc 0 pulse(0 {vdd} {5n + offset} 100p 100p 9.9n 20n)
 rref refsrc ref 50
-rfb fbsrc fb 50
+
+* Feedback comes from the divider's output flop with its other load, as in the loop, because the
+* detector's balance moves with the shape of the fb edge. Its clock leads by the flop's own delay,
+* which the testbench measures first, so that fb lags ref by offset at mid-supply.
+vclk clksrc 0 pulse(0 {vdd} {5n + offset - clock_lead} 100p 100p 4.9n 10n)
+rclk clksrc clk 50
+vd dsrc 0 pulse({vdd} 0 7n 100p 100p 9.9n 20n)
+rd dsrc d 1k
+vrst rstsrc 0 pwl(0 0 1n 0 1.1n {vdd})
+rrst rstsrc rst_n 1k
+xfb clk d rst_n 0 0 vdd vdd fb sky130_fd_sc_hd__dfrtp_4
+xfbload 0 0 fb 0 0 vdd vdd fbload sky130_fd_sc_hd__a21oi_1
+
+* setting, 0 wide and 1 narrow
+vbw bwsrc 0 {narrow * vdd}
+rbw bwsrc bw 1k
 
 xpfd ref fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb ibias vctrl dump dump vdd 0 cp
+xcp up upb dn dnb ibias bw bwb vctrl dump dump vdd 0 cp
 
 * control node held at the locked voltage; its current is the pump output
 vhold vctrl 0 {vctrl_lock}
 
-.tran 1p 80n 0 5p
-.save i(vhold) v(up) v(dn)
+.tran 1p 56n 0 5p
+.save i(vhold) v(up) v(dn) v(ref) v(fb)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata deadzone.txt i(vhold) v(up) v(dn)
+wrdata deadzone.txt i(vhold) v(up) v(dn) v(ref) v(fb)
 .endc
 .end

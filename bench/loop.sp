@@ -13,7 +13,11 @@ rrst rstsrc rst_n 1k
 vref refsrc 0 pulse(0 {vdd} 100n 100p 100p 9.9n 20n)
 rref refsrc ref 50
 
-xdut ref rst_n ibias out vdd 0 pirl
+* wide setting throughout
+vbw bwsrc 0 0
+rbw bwsrc bw 1k
+
+xdut ref rst_n ibias bw out vdd 0 pirl
 cout out 0 100f
 
 * every node starts at ground, the control node included

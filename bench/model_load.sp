@@ -11,7 +11,9 @@ vdnb dnb 0 {vdd}
 
 * the pump's and the vco's gates and wiring on vctrl, at the ring's dc operating point
 vdrive vctrl 0 dc {vctrl_lock} ac 1
-xcp up upb dn dnb ibias vctrl dump dump vdd 0 cp
+vbw bwsrc 0 0
+rbw bwsrc bw 1k
+xcp up upb dn dnb ibias bw bwb vctrl dump dump vdd 0 cp
 xvco vctrl clk vdd 0 vco
 xbuf clk out div_clk vdd 0 outbuf
 cout out 0 100f

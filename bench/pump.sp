@@ -1,32 +1,34 @@
-pump up and down currents against the control voltage
+pump up and down currents against the control voltage, in both settings
 
 vsup vdd 0 {vdd}
+vwide widesrc 0 0
+vnarrow narrowsrc 0 {vdd}
+rwide widesrc wide 1k
+rnarrow narrowsrc narrow 1k
+
+* steering sources shared by both settings
+vupon upon_src 0 {vdd}
+vupoff upoff_src 0 0
+rupon upon_src upon 1k
+rupoff upoff_src upoff 1k
 
 * up asserted, current into vctrl
 iibiasup vdd ibiasup dc 10u
-vupa upa_src 0 {vdd}
-vupba upba_src 0 0
-vdna dna_src 0 0
-vdnba dnba_src 0 {vdd}
-rupa upa_src upa 1k
-rupba upba_src upba 1k
-rdna dna_src dna 1k
-rdnba dnba_src dnba 1k
-xup upa upba dna dnba ibiasup vctrlup dumpup dumpup vdd 0 cp
+xup upon upoff upoff upon ibiasup wide bwbup vctrlup dumpup dumpup vdd 0 cp
 vmeterup vctrlup vctrl 0
 
 * down asserted, current out of vctrl
 iibiasdn vdd ibiasdn dc 10u
-vupb upb_src 0 0
-vupbb upbb_src 0 {vdd}
-vdnb dnb_src 0 {vdd}
-vdnbb dnbb_src 0 0
-rupb upb_src upb 1k
-rupbb upbb_src upbb 1k
-rdnb dnb_src dnb 1k
-rdnbb dnbb_src dnbb 1k
-xdn upb upbb dnb dnbb ibiasdn vctrldn dumpdn dumpdn vdd 0 cp
+xdn upoff upon upon upoff ibiasdn wide bwbdn vctrldn dumpdn dumpdn vdd 0 cp
 vmeterdn vctrl vctrldn 0
+
+* the same two in the narrow setting
+iibiasupn vdd ibiasupn dc 10u
+xupn upon upoff upoff upon ibiasupn narrow bwbupn vctrlupn dumpupn dumpupn vdd 0 cp
+vmeterupn vctrlupn vctrl 0
+iibiasdnn vdd ibiasdnn dc 10u
+xdnn upoff upon upon upoff ibiasdnn narrow bwbdnn vctrldnn dumpdnn dumpdnn vdd 0 cp
+vmeterdnn vctrl vctrldnn 0
 
 vctrl vctrl 0 0.9
 
@@ -39,8 +41,10 @@ set top = "$&top"
 dc vctrl 0.4 $top 0.01
 let iup = i(vmeterup)
 let idn = i(vmeterdn)
+let iup_narrow = i(vmeterupn)
+let idn_narrow = i(vmeterdnn)
 set wr_singlescale
 set wr_vecnames
-wrdata pump.txt v(vctrl) iup idn
+wrdata pump.txt v(vctrl) iup idn iup_narrow idn_narrow
 .endc
 .end

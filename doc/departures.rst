@@ -24,10 +24,30 @@ Dump-node buffer
    stage while it sinks the 30 uA up current with the down current alone steered.
 
 Pump ports
-   cp has two ports more than the architecture lists: dump, the buffer's output and the steering
-   switches' dump node, and sense, the buffer's inverting input. The top level joins them. The
-   buffer's stability testbench opens the loop between these two ports, which stay apart in the
+   cp has three ports more than the architecture lists: dump, the buffer's output and the steering
+   switches' dump node, sense, the buffer's inverting input, and bwb, the complement of bw that the
+   pump makes for the filter's switch. The top level joins dump to sense and bwb to the filter. The
+   buffer's stability testbench opens the loop between dump and sense, which stay apart in the
    extracted cell.
+
+Steering drive of the two branches
+   "PIRL architecture" (Second loop bandwidth) has the steering drive of both branches pass through
+   gates of the same kind and load. Each of the detector's four outputs drives one 1/2 um inverter
+   in the pump, and each steering switch's gate is driven by a nand (for the PMOS switch to vctrl and
+   the NMOS switch to the dump node) or a nor (for the other two) whose second input holds the
+   setting: tied on in branch one, bwb or its complement in branch two. The inverters cross to the
+   complement, so the switches to vctrl are still timed by the detector's inverter paths. They were
+   added because the drawn pump's drive gates and wiring, fed straight from the detector, left runt
+   up and dn pulses of 1.3 V at tt (design failures, "Runt pulses at the detector's outputs on the
+   extracted pump"). Each path from the detector's flip-flops to a switch gate now has two more
+   stages than before, one rising and one falling edge, which keeps the up and down paths alike
+   across corners, and mp_dnd in the PFD was retuned for the new drive (2.8 um).
+
+Feedback flip-flop
+   The divider's flop that drives fb is the kit's dfrtp_4, the others dfrtp_1 (scripts/div8.tcl).
+   The dfrtp_1's slower output edge at ss_cold put the detector's balance 23 ps away from that of a
+   sharp edge (design failures, "Phase offset at ss_cold set by the edge of fb"). The divider's
+   flow synthesises rtl/div8.sv itself and may choose other cells; its rows time that netlist.
 
 Divider correction path
    "PIRL architecture" (Blocks; Headroom at the slow corner) allows one inverter between flops. The
@@ -66,8 +86,10 @@ What the model leaves out
    edges and charge injection are not modelled, and the capacitance that the pump and the ring add
    to vctrl is read from an AC analysis at the ring's DC operating point, which is an estimate for
    a node that switches. The phase noise is a random walk of the ring's phase sized from the
-   .noise estimate, with no flicker term. Its lock time agrees with the transistors' within 1.2%
-   at tt, 3.3% at ss_cold and 0% at ff_hot in the run that the README names.
+   .noise estimate, with no flicker term. In the narrow setting it takes the narrow pump curves and
+   the narrow filter's R, with the wide fit's C1 and C2, because the switch leaves the capacitors
+   alone and the narrow fit differs from the wide one only by the segment node's capacitance, a pole
+   far above the loop's band. Its lock time against the transistors' is in the README's results.
 
 Divider reset removal
    The flow's SDC sets a false path for hold from rst_n, so its removal check is not timed, and

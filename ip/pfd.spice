@@ -106,12 +106,13 @@ mp_upb upb upb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.40
 * 1 and 2 um, as up_drive
 mn_dnbuf dn_buffer state_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnbuf dn_buffer state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The pmos sets how much later dn ends than up (about 9 ps at tt, 14 ps at
-* ff_hot, 6 ps earlier at ss_cold). That offsets the charge the steering
-* switches leave at zero phase, to within 0.1 fC at all three corners, so check
-* the net charge at zero offset after any change to the outputs.
+* The pmos sets when dn_drive rises, which starts the pump's down current. It
+* offsets the charge that the steering switches and their drive gates leave at
+* zero phase, to -0.09, -0.04 and -0.14 fC at tt, ss_cold and ff_hot (schematic,
+* fb from the divider's flop), so check the net charge at zero offset after any
+* change to the outputs or the pump's drive.
 mn_dnd dn_drive dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mp_dnd dn_drive dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
+mp_dnd dn_drive dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * same as the up side
 mn_dnp dn_pre dn_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 mp_dnp dn_pre dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -20,18 +20,21 @@ mdio5 vctrlb vctrlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 mdio6 vctrlb vctrlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 1
-* inverter of 5/10 um, about 0.4 ns of delay in the 2.5 ns period at tt
+* inverter of 5/10 um, 35 ps from input to output at mid-supply in the 2.5 ns period (schematic, tt, at lock)
 mn1 a1 b3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 mp1 a1 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 1.5 kOhm in series with the gate, a fixed delay that holds f at vdd near 660 MHz at ss, 1.62 V and low resistors,
-* so that the divider's slow path fits in one period, and flattens the curve above lock
+* 1.5 kOhm in series with the gate, a fixed delay that holds f at vdd to 660.6 MHz at ss, 1.62 V, -20 C and low
+* resistors (extracted ring, at the crossing slow_cold_low_passives), so that the divider's slow path fits in
+* one period, and flattens the curve above lock
 xrs1 a1 x1 vss sky130_fd_pr__res_high_po w=0.69 l=2.0
 * gate nfet 6/0.5 um, longer than minimum for a lower and steadier threshold
-* wide enough to hold the locked vctrl near 1.06 V at ss_cold against the series resistor
+* wide enough to hold the locked vctrl near 1.07 V at ss_cold (extracted core, 0.94 V on the schematic) against
+* the series resistor
 mtn1 x1 vctrl b1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * gate pfet 5/0.15 um, gate from the diode
 mtp1 x1 vctrlb b1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* weak path of 35 kOhm, floor about 250 MHz at tt and 285 MHz at ff_hot
+* weak path of 35 kOhm, floor at 0.3 V of 225 MHz at tt and 259 MHz at ff_hot (extracted ring; 271 and 306 MHz
+* on the schematic)
 xrw1 a1 b1 vss sky130_fd_pr__res_high_po w=0.35 l=34
 
 * stage 2, sized as stage 1

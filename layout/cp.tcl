@@ -42,8 +42,9 @@ proc via1 {x y} {
     pad via1 $x $y 0.13 0.13
 }
 
-proc via2 {x y} {
-    pad metal2 $x $y 0.185 0.185
+# metal2 short along y (h) where buses run at their smallest pitch
+proc via2 {x y {orient square}} {
+    pad metal2 $x $y 0.185 [expr {$orient eq "h" ? 0.14 : 0.185}]
     pad metal3 $x $y 0.165 0.165
     pad via2 $x $y 0.14 0.14
 }
@@ -89,8 +90,8 @@ proc mos {model name w l nf x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$p
     place $name $x $y
-    # the generator stretches the finger pitch of multi-finger gates shorter than 0.185 um
-    set pitch [expr {($nf > 1 && $l < 0.185 ? 0.185 : $l) + 0.29}]
+    # the generator stretches the finger pitch of multi-finger gates shorter than 0.19 um
+    set pitch [expr {($nf > 1 && $l < 0.19 ? 0.19 : $l) + 0.29}]
     set device($name) [list $x $y $w $l $nf $pitch [string index $model 0]]
 }
 
@@ -149,14 +150,23 @@ proc contact {name k y} {
     via1 [strip $name $k] $y
 }
 
+# li from the gate contact at (x1, y) on to an mcon at x2
+proc gatetap {x1 x2 y {orient h}} {
+    rect locali [expr {min($x1 - 0.165, $x2 - 0.085)}] [expr {$y - 0.085}] \
+        [expr {max($x1 + 0.165, $x2 + 0.085)}] [expr {$y + 0.085}]
+    mcon $x2 $y $orient
+}
+
 # floorplan
 # The n row is centred on y = 0 and the p row on y = 12. The bias tracks between the
-# rows run from the resistor column on the left to the cascodes.
+# rows run from the resistor column on the left to the cascodes and the buffer. The
+# steering block sits in the upper half between the cascodes and the buffer loads, as
+# a row of nmos over a local vss rail and a row of pmos above them, with the buffer
+# sink below it.
 set vssY -4.125
 set vddY 18.0
 set bottom -4.78
 set top 18.78
-set right 129.0
 set nbiasY 3.3
 set pcascY 3.8
 set ibiasY 4.3
@@ -165,63 +175,105 @@ set stage1Y 5.8
 set pbiasY 6.68
 set tailY -1.5
 set steerY -2.2
+set bwbY 1.0
+set shieldY -2.7
 set vctrlY -3.3
 set dumpY 9.0
-set psourceY 9.0
+set psourceY(1) 10.3
+set psourceY(2) 10.7
 set prefY 15.0
-set pswitchY 14.0
-set nswitchY 0.5
-set switchX 70.2
-set vctrlX [expr {$switchX - 0.9}]
-set dumpX [expr {$switchX + 0.9}]
+set pswitchY(1) 13.7
+set pswitchY(2) 14.4
+set nswitchY(1) 8.55
+set nswitchY(2) 8.05
+set nrefY 2.275
+
+# steering block rows
+# The nmos of the block hang from nTop and the pmos stand on pBottom, so every wire
+# that carries an edge runs in the gap between the rows and is the same in both
+# branches, whatever their widths. The static enables run above and below the rows.
+set railY 6.6
+set nTop 9.6
+set pBottom 12.7
+set blockWellY 10.6
+set enorBottom 7.15
+set enandBottom 7.55
+set enorTop 16.85
+set enandTop 17.25
+set linkY 9.92
+set bwbDropY 9.0
+
+# Each buffered detector signal crosses the gap on its own bus. Neighbours switch
+# together (up beside dn, upb beside dnb) and the other pairs keep a free track between
+# them, where the input inverters take the detector's outputs.
+array set busY {up 12.38 dn 11.97 upb 11.15 dnb 10.74}
+set inputY 11.56
+
+# block columns
+set blockLeft 71.0
+set blockRight 101.8
+set branchX(1) 72.6
+set branchX(2) 88.6
+set inverterX(1) 99.6
+set inverterX(2) 100.9
+
+# buffer loads, output stage and passives, right of the steering block
+set shift 30.72
+set right [expr {129.0 + $shift}]
 
 # nmos mirror array
 # Each 8 um unit is split into two halves of two 2 um fingers, one half in each row.
 # Row b is shifted by half a finger pitch, so the drains of both rows reach the tracks
 # between the rows side by side.
-#   row nma:  dummy  sink  leg  sink  ref  sink  dummy
-#   row nmb:  dummy  sink  ref  sink  leg  sink  dummy
+#   row nma:  dummy  sink2  leg  sink1  ref  sink2  dummy
+#   row nmb:  dummy  sink2  ref  sink1  leg  sink2  dummy
+# nref leaves both rows on metal3 over their middles, because three metal2 tracks are
+# all that fit between the gate tracks of the two rows.
 mos nfet_01v8 nma 2 2.5 14 24.675 2.275
 mos nfet_01v8 nmb 2 2.5 14 26.07 -2.275
-set drains(nma) {3 nsource 5 nleg 7 nsource 9 nref 11 nsource}
-set drains(nmb) {3 nsource 5 nref 7 nsource 9 nleg 11 nsource}
-array set track {nref 0.5 nsource 0.0 nleg -0.5}
+set drains(nma) {3 nsource2 5 nleg 7 nsource1 11 nsource2}
+set drains(nmb) {3 nsource2 7 nsource1 9 nleg 11 nsource2}
+array set track {nsource1 0.5 nsource2 0.0 nleg -0.5}
 
-# nmos cascodes, buffer tail and input pair, switches, sink
+# nmos cascodes, buffer tail and input pair, sink
 mos nfet_01v8 xm3n 5 0.5 1 47.0 0
 mos nfet_01v8 xm6n 5 0.5 1 48.8 0
 mos nfet_01v8 xmt 4 2.5 2 53.0 0
 mos nfet_01v8 xmab 5 1 4 59.3 0
-mos nfet_01v8 xm4n 5 0.5 3 67.5 0
-mos nfet_01v8 swn 2 0.3 2 $switchX 0
-mos nfet_01v8 xms 5 2.5 8 83.0 0
+mos nfet_01v8 xm4n1 5 0.5 1 64.8 0
+mos nfet_01v8 xm4n2 5 0.5 2 67.0 0
+mos nfet_01v8 xms 5 2.5 8 79.6 0
 
 # pmos mirror row
-#   dummy dummy  source source ref source source ref source source  dummy dummy
+#   dummy dummy  source2 source2 ref source1 source1 ref source2 source2  dummy dummy
 mos pfet_01v8 pm 10 2 24 33.625 12
-set sources {5 7 11 13 17 19}
+set sources(1) {11 13}
+set sources(2) {5 7 17 19}
 set references {9 15}
 
-# pmos cascodes, replica switch, switches, buffer loads and output
+# pmos cascodes, replica switch, buffer loads and output
 mos pfet_01v8 xm3p 10 0.5 1 62.4 12
 mos pfet_01v8 xm7p 2 0.15 1 63.9 12
-mos pfet_01v8 xm4p 7.5 0.5 4 67.0 12
-mos pfet_01v8 swp 4 0.15 2 $switchX 13
-mos pfet_01v8 xmcd 10 0.25 4 72.88 12
-mos pfet_01v8 xmo 10 0.25 20 80.4 12
+mos pfet_01v8 xm4p1 5 0.5 2 65.8 12.5
+mos pfet_01v8 xm4p2 5 0.5 4 69.0 12.5
+mos pfet_01v8 xmcd 10 0.25 4 [expr {72.88 + $shift}] 12
+mos pfet_01v8 xmo 10 0.25 20 [expr {80.4 + $shift}] 12
 
 # passives
 resistor xrbn 19 1.0 7.0
 resistor xrbp 14 3.2 9.5
-resistor xrz 7 96.0 9.5
-capacitor xcc 14 105.6 11.2
-capacitor xcl 12 121.66 12.2
+resistor xrz 7 [expr {96.0 + $shift}] 9.5
+capacitor xcc 14 [expr {105.6 + $shift}] 11.2
+capacitor xcl 12 [expr {121.66 + $shift}] 12.2
 
 # wells and taps
-rect nwell 5.5 6.2 86.5 18.5
-tap nsd 5.8 86.2 $vddY
-tap psd 4.6 128.6 $vssY
+rect nwell 5.5 6.2 $blockLeft 18.5
+rect nwell $blockLeft $blockWellY $blockRight 18.5
+rect nwell $blockRight 6.2 [expr {86.5 + $shift}] 18.5
+tap nsd 5.8 [expr {86.2 + $shift}] $vddY
+tap psd 4.6 [expr {$right - 0.4}] $vssY
 tap psd 4.6 46.0 4.125
+tap psd [expr {$blockLeft + 0.4}] [expr {$blockRight - 0.4}] $railY
 vwire metal1 4.75 $vssY 4.125
 
 # nmos mirror array wiring
@@ -254,7 +306,7 @@ foreach row {nma nmb} {
     reach $row 0 $gy
     reach $row 14 $gy
 }
-foreach {net x2} [list nref [strip xm3n 0] nsource [strip xm4n 2] nleg [strip xm6n 0]] {
+foreach {net x2} [list nsource1 [strip xm4n1 0] nsource2 [strip xm4n2 2] nleg [strip xm6n 0]] {
     set x1 1000
     foreach row {nma nmb} {
         foreach {k name} $drains($row) {
@@ -266,25 +318,40 @@ foreach {net x2} [list nref [strip xm3n 0] nsource [strip xm4n 2] nleg [strip xm
     hwire metal2 [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] $track($net)
 }
 
+# reference drains on metal3
+foreach {name k y} [list nma 9 $nrefY nmb 5 [expr {-$nrefY}] xm3n 0 $nrefY] {
+    via1 [strip $name $k] $y
+    via2 [strip $name $k] $y
+}
+vwire metal3 [strip nmb 5] [expr {-$nrefY}] [expr {$nrefY + 0.15}] 0.3
+hwire metal3 [expr {[strip nmb 5] - 0.15}] [strip xm3n 0] $nrefY 0.3
+
 # nmos cascodes
-via1 [strip xm3n 0] $track(nref)
 via1 [strip xm3n 1] [gatey nma bottom]
 via1 [strip xm3n 1] [gatey nmb top]
 contact xm3n 1 $nbiasY
 via1 [strip xm6n 0] $track(nleg)
 contact xm6n 1 $pcascY
+via1 [strip xm4n1 0] $track(nsource1)
 foreach k {0 2} {
-    via1 [strip xm4n $k] $track(nsource)
+    via1 [strip xm4n2 $k] $track(nsource2)
 }
-foreach k {1 3} {
-    via1 [strip xm4n $k] $nswitchY
-}
-gatebar xm4n 0 2 top
-foreach {name x} [list xm3n [finger xm3n 0] xm6n [finger xm6n 0] xm4n [finger xm4n 1]] {
+gatebar xm4n2 0 1 top
+foreach {name x} [list xm3n [finger xm3n 0] xm6n [finger xm6n 0] xm4n1 [finger xm4n1 0] xm4n2 [finger xm4n2 0]] {
     set gy [gatey $name top]
     mcon $x $gy
     vwire metal1 $x $gy $ibiasY
     via1 $x $ibiasY
+}
+
+# The cascode drains rise on metal3 to the switch tracks, which enter the block below
+# the pmos cascodes.
+foreach {name branch} {xm4n1 1 xm4n2 2} {
+    set x [strip $name 1]
+    via1 $x 1.5
+    via2 $x 1.5
+    vwire metal3 $x 1.5 $nswitchY($branch) 0.3
+    via2 $x $nswitchY($branch)
 }
 
 # buffer tail
@@ -304,13 +371,16 @@ foreach f {0 1} {
 }
 
 # buffer sink
+# The source strips under the block also carry its local vss rail.
 foreach k {0 2 4 6 8} {
     reach xms $k $vssY
+}
+foreach k {2 4 6 8} {
+    vwire metal1 [strip xms $k] 0 $railY
 }
 foreach k {1 3 5 7} {
     contact xms $k $steerY
 }
-hwire metal2 $dumpX [strip xms 7] $steerY
 gatebar xms 0 7 top
 set gy [gatey xms top]
 for {set f 0} {$f < 8} {incr f} {
@@ -332,16 +402,15 @@ hwire metal2 [finger xmab 0] [finger xmab 3] $gy
 gatebar xmab 1 2 bottom
 set gy [gatey xmab bottom]
 mcon [finger xmab 1] $gy
-vwire metal1 [finger xmab 1] $gy $steerY
-via1 [finger xmab 1] $steerY
-hwire metal2 [finger xmab 1] $vctrlX $steerY
+vwire metal1 [finger xmab 1] $gy $vctrlY
+via1 [finger xmab 1] $vctrlY
 
 # bias tracks
 hwire metal2 1.0 [expr {[finger xms 7] + 0.16}] $nbiasY
-hwire metal2 3.2 [expr {[finger xm4p 1] + 0.16}] $pcascY
-hwire metal2 0.0 [expr {[finger xm4n 1] + 0.16}] $ibiasY
+hwire metal2 3.2 [expr {[finger xm4p2 0] + 0.16}] $pcascY
+hwire metal2 0.0 [expr {[finger xm4n2 0] + 0.16}] $ibiasY
 hwire metal2 [strip xmab 0] [strip xmcd 4] $mirrorY
-hwire metal2 [strip xmab 2] [expr {96.0 + 0.16}] $stage1Y
+hwire metal2 [strip xmab 2] [expr {96.0 + $shift + 0.16}] $stage1Y
 hwire metal2 3.2 [strip xm7p 1] $pbiasY
 
 # resistor column
@@ -364,13 +433,16 @@ via2 3.2 $pbiasY
 foreach k {0 1 2 3 4 6 8 10 12 14 16 18 20 21 22 23 24} {
     reach pm $k $vddY
 }
-foreach k $sources {
-    via1 [strip pm $k] $psourceY
+foreach branch {1 2} {
+    foreach k $sources($branch) {
+        via1 [strip pm $k] $psourceY($branch)
+    }
 }
 foreach k $references {
     via1 [strip pm $k] $prefY
 }
-hwire metal2 [expr {[strip pm 5] - 0.16}] [expr {[strip xm4p 4] + 0.16}] $psourceY
+hwire metal2 [expr {[strip pm 11] - 0.16}] [expr {[strip xm4p1 2] + 0.16}] $psourceY(1)
+hwire metal2 [expr {[strip pm 5] - 0.16}] [expr {[strip xm4p2 4] + 0.16}] $psourceY(2)
 hwire metal2 [expr {[strip pm 9] - 0.16}] [expr {[strip xm3p 0] + 0.16}] $prefY
 set gy [gatey pm bottom]
 gatebar pm 4 19 bottom
@@ -391,21 +463,23 @@ reach pm 24 $gy
 # pmos cascodes and the replica switch
 via1 [strip xm3p 0] $prefY
 rect metal1 [strip xm3p 1] 11.885 [strip xm7p 0] 12.115
-foreach {name x} [list xm3p [finger xm3p 0] xm4p [finger xm4p 1]] {
+gatebar xm4p1 0 1 bottom
+gatebar xm4p2 0 3 bottom
+foreach {name x} [list xm3p [finger xm3p 0] xm4p1 [finger xm4p1 0] xm4p2 [finger xm4p2 0]] {
     set gy [gatey $name bottom]
     mcon $x $gy h
     vwire metal1 $x $gy $pcascY 0.29
     via1 $x $pcascY
 }
-gatebar xm4p 0 3 bottom
 contact xm7p 1 $pbiasY
-foreach k {0 2 4} {
-    via1 [strip xm4p $k] $psourceY
+foreach {name branch sourceStrips switchStrips} {xm4p1 1 {0 2} {1} xm4p2 2 {0 2 4} {1 3}} {
+    foreach k $sourceStrips {
+        via1 [strip $name $k] $psourceY($branch)
+    }
+    foreach k $switchStrips {
+        via1 [strip $name $k] $pswitchY($branch)
+    }
 }
-foreach k {1 3} {
-    via1 [strip xm4p $k] $pswitchY
-}
-hwire metal2 [strip xm4p 1] $switchX $pswitchY
 
 # The replica switch gate goes to vss, which is found only at the bottom rail, so a
 # metal3 drop runs down from its top gate contact.
@@ -418,43 +492,237 @@ vwire metal3 [finger xm7p 0] $vssY 13.7 0.3
 via2 [finger xm7p 0] $vssY
 via1 [finger xm7p 0] $vssY
 
-# steering switches
-# Both pairs are mirror images about switchX, and vctrl and dump leave them on two
-# metal3 columns of the same length, so both steering states load pswitch and nswitch
-# alike.
-foreach {name y} {swn 0 swp 11.6} {
-    via1 [strip $name 0] $y
-    hwire metal2 $vctrlX [strip $name 0] $y
-    via2 $vctrlX $y
-    via1 [strip $name 2] $y
-    hwire metal2 [strip $name 2] $dumpX $y
-    via2 $dumpX $y
-}
-vwire metal3 $vctrlX $vctrlY 11.6 0.3
-vwire metal3 $dumpX $vctrlY 11.6 0.3
-via2 $vctrlX $steerY
-via2 $vctrlX $vctrlY
-via2 $dumpX $steerY
-via2 $dumpX $dumpY
-via1 [strip swn 1] $nswitchY
-hwire metal2 [strip xm4n 1] [strip swn 1] $nswitchY
-via1 [strip swp 1] $pswitchY
-hwire metal2 $vctrlX $right $vctrlY
+# two-input drive gate
+# The pmos pair stands on pBottom and the nmos pair hangs from nTop, shifted left by a
+# finger pitch, so the input poly and the output strips line up across the gap. The
+# input a takes the fingers facing the gap, the enable e the fingers facing the rails.
+proc gate {name kind x wp wn a} {
+    global pBottom nTop vddY railY busY enorTop enandTop enorBottom enandBottom
+    set xn [expr {$x - 0.48}]
+    mos pfet_01v8 ${name}p $wp 0.15 2 $x [expr {$pBottom + $wp / 2.0}]
+    mos nfet_01v8 ${name}n $wn 0.15 2 $xn [expr {$nTop - $wn / 2.0}]
 
-# switch gates out to metal3 columns at the top and bottom edges
-foreach {name f side y x y2} [list \
-        swn 0 bottom -1.55 [expr {$switchX - 2.0}] $bottom \
-        swn 1 top 1.55 [expr {$switchX + 2.0}] $bottom \
-        swp 0 bottom 10.3 [expr {$switchX - 2.0}] $top \
-        swp 1 top 15.7 [expr {$switchX + 2.0}] $top] {
-    set gy [gatey $name $side]
-    mcon [finger $name $f] $gy h
-    vwire metal1 [finger $name $f] $gy $y 0.29
-    via1 [finger $name $f] $y
-    hwire metal2 [finger $name $f] $x $y
-    via2 $x $y
-    vwire metal3 $x $y $y2 0.3
+    # input through the gap
+    set padY [gatey ${name}p bottom]
+    set ax [finger ${name}p 0]
+    rect poly [expr {$ax - 0.1}] [gatey ${name}n top] [expr {$ax + 0.1}] $padY
+    set contactX [expr {$kind eq "nand" ? $x - 0.48 : $x}]
+    gatetap $ax $contactX $padY
+    vwire metal1 $contactX $busY($a) $padY 0.29
+    via1 $contactX $busY($a)
+    lappend ::busUsers($a) $contactX
+
+    # output through the gap
+    set outX [expr {$kind eq "nand" ? $x : $x - 0.48}]
+    vwire metal1 $outX $nTop $pBottom
+
+    # enable above and below the rows
+    set trackTop [expr {$kind eq "nand" ? $enandTop : $enorTop}]
+    set trackBottom [expr {$kind eq "nand" ? $enandBottom : $enorBottom}]
+    set y [gatey ${name}p top]
+    gatetap [finger ${name}p 1] $x $y
+    vwire metal1 $x $y $trackTop 0.29
+    via1 $x $trackTop
+    set y [gatey ${name}n bottom]
+    gatetap [finger ${name}n 0] $xn $y
+    vwire metal1 $xn $y $trackBottom 0.29
+    via1 $xn $trackBottom
+
+    # rails
+    if {$kind eq "nand"} {
+        reach ${name}p 0 $vddY
+        reach ${name}p 2 $vddY
+        reach ${name}n 0 $railY
+    } else {
+        reach ${name}p 2 $vddY
+        reach ${name}n 0 $railY
+        reach ${name}n 2 $railY
+    }
+    return $outX
 }
+
+# steering branches
+# Each branch is drawn alike from its own origin, in the order dn up switches ud dd:
+#   gdn   nor of buffered dnb and the enable, to the nmos switch to vctrl
+#   gup   nand of buffered up and the enable, to the pmos switch to vctrl
+#   gud   nor of buffered upb and the enable, to the pmos switch to dump
+#   gdd   nand of buffered dn and the enable, to the nmos switch to dump
+# Each switch is its own single-finger device with its gate contact in the gap. The
+# vctrl and dump strips leave on metal3 columns of the same length, so both steering
+# states load the switch nodes alike.
+foreach branch {1 2} {
+    set scale [expr {$branch == 1 ? 1.0 : 2.0}]
+    set x0 $branchX($branch)
+    set xdn $x0
+    set xup [expr {$x0 + 1.7}]
+    set xs [expr {$x0 + 3.7}]
+    set xud [expr {$x0 + 6.15}]
+    set xdd [expr {$x0 + 7.85}]
+    set xnor [expr {$x0 + 8.75}]
+    set xnand [expr {$x0 + 9.25}]
+
+    set outdn [gate dn$branch nor $xdn [expr {1.68 * $scale}] [expr {0.42 * $scale}] dnb]
+    set outup [gate up$branch nand $xup [expr {0.84 * $scale}] [expr {0.84 * $scale}] up]
+    set outud [gate ud$branch nor $xud [expr {1.68 * $scale}] [expr {0.42 * $scale}] upb]
+    set outdd [gate dd$branch nand $xdd [expr {0.84 * $scale}] [expr {0.84 * $scale}] dn]
+
+    # switches
+    set wp [expr {1.35 * $scale}]
+    set wn [expr {0.7 * $scale}]
+    set xa [expr {$xs - 0.6}]
+    set xb [expr {$xs + 0.6}]
+    mos pfet_01v8 sup$branch $wp 0.15 1 $xa [expr {$pBottom + $wp / 2.0}]
+    mos pfet_01v8 sud$branch $wp 0.15 1 $xb [expr {$pBottom + $wp / 2.0}]
+    mos nfet_01v8 sdn$branch $wn 0.3 1 $xa [expr {$nTop - $wn / 2.0}]
+    mos nfet_01v8 sdd$branch $wn 0.3 1 $xb [expr {$nTop - $wn / 2.0}]
+
+    # gate links: the pmos switches on metal1 beside their drivers, the nmos switches
+    # over the inner drivers on metal2
+    set padY [gatey sup$branch bottom]
+    mcon $xa $padY h
+    mcon $xb $padY h
+    hwire metal1 $outup $xa $padY 0.23
+    hwire metal1 $xb $outud $padY 0.23
+    set padY [gatey sdn$branch top]
+    foreach {x out} [list $xa $outdn $xb $outdd] {
+        mcon $x $padY h
+        vwire metal1 $x $padY $linkY
+        via1 $x $linkY
+        via1 $out $linkY
+        hwire metal2 [expr {min($x, $out) - 0.16}] [expr {max($x, $out) + 0.16}] $linkY
+    }
+
+    # switch nodes, joined over the pmos pair and under the nmos pair
+    set y $pswitchY($branch)
+    vwire metal1 [strip sup$branch 1] $pBottom [expr {$y + 0.16}]
+    vwire metal1 [strip sud$branch 0] $pBottom [expr {$y + 0.16}]
+    hwire metal1 [expr {[strip sup$branch 1] - 0.115}] [expr {[strip sud$branch 0] + 0.115}] $y 0.32
+    via1 $xs $y
+    hwire metal2 [expr {[strip xm4p$branch 1] - 0.16}] [expr {$xs + 0.16}] $y
+    set y $nswitchY($branch)
+    vwire metal1 [strip sdn$branch 1] [expr {$y - 0.16}] $nTop
+    vwire metal1 [strip sdd$branch 0] [expr {$y - 0.16}] $nTop
+    hwire metal1 [expr {[strip sdn$branch 1] - 0.115}] [expr {[strip sdd$branch 0] + 0.115}] $y 0.32
+    via1 $xs $y
+    hwire metal2 [expr {[strip xm4n$branch 1] - 0.185}] [expr {$xs + 0.16}] $y
+
+    # vctrl and dump columns
+    set py [expr {$pBottom + 0.35}]
+    set ny [expr {$nTop - 0.35}]
+    foreach {name k} [list sup$branch 0 sdn$branch 0 sud$branch 1 sdd$branch 1] {
+        set y [expr {[string index $name 1] eq "u" ? $py : $ny}]
+        via1 [strip $name $k] $y
+        via2 [strip $name $k] $y
+    }
+    set xv [expr {$xs - 0.86}]
+    set xd [expr {$xs + 0.86}]
+    vwire metal3 $xv [expr {$vctrlY - 0.165}] [expr {$py + 0.165}] 0.3
+    vwire metal3 $xd [expr {$vctrlY - 0.165}] [expr {$py + 0.165}] 0.3
+    hwire metal3 $xv [strip sup$branch 0] $py 0.3
+    hwire metal3 $xv [strip sdn$branch 0] $ny 0.3
+    hwire metal3 $xd [strip sud$branch 1] $py 0.3
+    hwire metal3 $xd [strip sdd$branch 1] $ny 0.3
+    via2 $xv $vctrlY
+    via2 $xd $steerY
+
+    # enable tracks and their risers at the branch's right end
+    hwire metal2 [expr {$xdn - 0.16}] [expr {$xnor + 0.16}] $enorTop
+    hwire metal2 [expr {$xup - 0.16}] [expr {$xnand + 0.16}] $enandTop
+    hwire metal2 [expr {$xdn - 0.48 - 0.16}] [expr {$xnor + 0.16}] $enorBottom
+    hwire metal2 [expr {$xup - 0.48 - 0.16}] [expr {$xnand + 0.16}] $enandBottom
+    foreach y [list $enorTop $enorBottom] {
+        via1 $xnor $y
+    }
+    foreach y [list $enandTop $enandBottom] {
+        via1 $xnand $y
+    }
+    if {$branch == 1} {
+        # branch one is always on: nand enables to vdd, nor enables to vss
+        vwire metal1 $xnor $railY $enorTop
+        vwire metal1 $xnand $enandBottom $vddY
+    } else {
+        vwire metal1 $xnor $enorBottom $enorTop
+        vwire metal1 $xnand $enandBottom $enandTop
+    }
+    set enableRiser($branch) [list $xnor $xnand]
+}
+
+# input inverters
+# up and upb come down from the top edge and dn and dnb up from the bottom edge on
+# metal3, each to the inverter between the branches that makes its complement for the
+# drive gates.
+foreach {name input output x edge} [list iupb up upb 82.9 $top idnb dn dnb 84.2 $bottom \
+        iup upb up 85.5 $top idn dnb dn 86.8 $bottom] {
+    mos pfet_01v8 ${name}p 2 0.15 1 $x [expr {$pBottom + 1.0}]
+    mos nfet_01v8 ${name}n 1 0.15 1 $x [expr {$nTop - 0.5}]
+    set padY [gatey ${name}p bottom]
+    rect poly [expr {$x - 0.1}] [gatey ${name}n top] [expr {$x + 0.1}] $padY
+    set inputX($input) [expr {$x - 0.5}]
+    gatetap $x $inputX($input) $padY
+    vwire metal1 $inputX($input) $inputY $padY 0.29
+    via1 $inputX($input) $inputY
+    via2 $inputX($input) $inputY h
+    vwire metal3 $inputX($input) $inputY $edge 0.3
+    set outX [strip ${name}p 1]
+    vwire metal1 $outX $nTop $pBottom
+    via1 $outX $busY($output)
+    lappend busUsers($output) $outX
+    reach ${name}p 0 $vddY
+    reach ${name}n 0 $railY
+}
+
+# buses of the buffered signals, each spanning only the gates it feeds
+foreach net {up upb dn dnb} {
+    set xs $busUsers($net)
+    hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $busY($net)
+}
+
+# mode inverters
+# bw to bwb, then bwb to bwi, in the same rows as the drive gates
+foreach {index wp wn} {1 2 1 2 0.84 0.42} {
+    set x $inverterX($index)
+    mos pfet_01v8 mbp$index $wp 0.15 1 $x [expr {$pBottom + $wp / 2.0}]
+    mos nfet_01v8 mbn$index $wn 0.15 1 $x [expr {$nTop - $wn / 2.0}]
+    set padY [gatey mbp$index bottom]
+    rect poly [expr {$x - 0.1}] [gatey mbn$index top] [expr {$x + 0.1}] $padY
+    gatetap $x [expr {$x - 0.5}] $padY
+    vwire metal1 [strip mbp$index 1] $nTop $pBottom
+    reach mbp$index 0 $vddY
+    reach mbn$index 0 $railY
+}
+set padY [gatey mbp1 bottom]
+set bwbX [strip mbp1 1]
+set bwiX [strip mbp2 1]
+lassign $enableRiser(2) bwiRiser bwbRiser
+
+# bw from the top edge
+set x [expr {$inverterX(1) - 0.5}]
+vwire metal1 $x $busY(dnb) $padY 0.29
+via1 $x $busY(dnb)
+via2 $x $busY(dnb) h
+vwire metal3 $x $busY(dnb) $top 0.3
+
+# bwb to the second inverter, to branch two's nand enables and down to the bwb pin
+# bwb swings the whole supply at each change of setting, so its pin wire runs well
+# clear of vctrl, with a vss shield on the track between them.
+hwire metal1 $bwbX [expr {$inverterX(2) - 0.5}] $padY 0.23
+via1 $bwbX $busY(up)
+via1 $bwbRiser $busY(up)
+hwire metal2 [expr {$bwbRiser - 0.16}] [expr {$bwbX + 0.16}] $busY(up)
+via1 $bwbRiser $bwbDropY
+via2 $bwbRiser $bwbDropY
+vwire metal3 $bwbRiser $bwbY $bwbDropY 0.3
+via2 $bwbRiser $bwbY
+hwire metal2 $bwbRiser $right $bwbY
+
+# bwi to branch two's nor enables
+via1 $bwiX $busY(upb)
+via1 $bwiRiser $busY(upb)
+hwire metal2 [expr {$bwiRiser - 0.16}] [expr {$bwiX + 0.16}] $busY(upb)
+
+# vctrl and dump buses under the sink
+hwire metal2 [finger xmab 1] $right $vctrlY
+hwire metal2 [expr {[strip xms 1] - 0.16}] [expr {[strip xmo 1] + 0.185}] $steerY
 
 # buffer loads
 # The load fingers run c d d c. The generator contacts gates this short on alternate
@@ -486,42 +754,60 @@ for {set k 0} {$k <= 20} {incr k 2} {
 for {set k 1} {$k < 20} {incr k 2} {
     via1 [strip xmo $k] $dumpY
 }
-hwire metal2 $dumpX 97.3 $dumpY
+hwire metal2 [expr {[strip xmo 1] - 0.16}] [expr {97.3 + $shift}] $dumpY
 
 # compensation resistor to the miller capacitor top plate
-via1 96.0 $stage1Y
-via1 96.0 14.0
-via2 96.0 14.0
-via3 96.0 14.0
-pad metal3 96.0 14.0 0.25 0.25
-rect metal4 95.835 13.8 98.5 14.2
+set x [expr {96.0 + $shift}]
+via1 $x $stage1Y
+via1 $x 14.0
+via2 $x 14.0
+via3 $x 14.0
+pad metal3 $x 14.0 0.25 0.25
+rect metal4 [expr {95.835 + $shift}] 13.8 [expr {98.5 + $shift}] 14.2
 
 # dump to the miller capacitor bottom plate and the load capacitor top plate
-via2 97.3 $dumpY
-rect metal3 97.1 [expr {$dumpY - 0.165}] 97.9 [expr {$dumpY + 0.165}]
-rect metal4 113.1 11.8 115.6 12.6
+via2 [expr {97.3 + $shift}] $dumpY
+rect metal3 [expr {97.1 + $shift}] [expr {$dumpY - 0.165}] [expr {97.9 + $shift}] [expr {$dumpY + 0.165}]
+rect metal4 [expr {113.1 + $shift}] 11.8 [expr {115.6 + $shift}] 12.6
+
+# the output drains down to the bus under the sink
+set x [strip xmo 1]
+via2 $x $dumpY
+vwire metal3 $x $steerY $dumpY 0.3
+via2 $x $steerY
 
 # load capacitor bottom plate to the vss rail
-vwire metal3 121.0 $vssY 6.3 0.4
-via2 121.0 $vssY
-via1 121.0 $vssY
+set x [expr {121.0 + $shift}]
+vwire metal3 $x $vssY 6.3 0.4
+via2 $x $vssY
+via1 $x $vssY
+
+# vss shield above vctrl, tied to the load capacitor's vss column
+hwire metal2 [expr {$bwbRiser - 0.16}] $right $shieldY
+via2 $x $shieldY
 
 # labels
 pin vss metal1 5.0 [expr {$vssY - 0.145}] 6.0 [expr {$vssY + 0.145}]
 pin vdd metal1 6.0 [expr {$vddY - 0.145}] 7.0 [expr {$vddY + 0.145}]
 pin ibias metal2 0.0 [expr {$ibiasY - 0.13}] 0.5 [expr {$ibiasY + 0.13}]
 pin vctrl metal2 [expr {$right - 0.5}] [expr {$vctrlY - 0.13}] $right [expr {$vctrlY + 0.13}]
-pin dump metal2 86.5 [expr {$dumpY - 0.13}] 87.5 [expr {$dumpY + 0.13}]
+pin bwb metal2 [expr {$right - 0.5}] [expr {$bwbY - 0.13}] $right [expr {$bwbY + 0.13}]
+pin dump metal2 [expr {86.5 + $shift}] [expr {$dumpY - 0.13}] [expr {87.5 + $shift}] [expr {$dumpY + 0.13}]
 pin sense metal2 [finger xmab 1] 2.645 [finger xmab 2] 2.905
-pin dn metal3 [expr {$switchX - 2.15}] $bottom [expr {$switchX - 1.85}] [expr {$bottom + 0.5}]
-pin dnb metal3 [expr {$switchX + 1.85}] $bottom [expr {$switchX + 2.15}] [expr {$bottom + 0.5}]
-pin upb metal3 [expr {$switchX - 2.15}] [expr {$top - 0.5}] [expr {$switchX - 1.85}] $top
-pin up metal3 [expr {$switchX + 1.85}] [expr {$top - 0.5}] [expr {$switchX + 2.15}] $top
+foreach {net x edge} [list up $inputX(up) $top upb $inputX(upb) $top dn $inputX(dn) $bottom dnb $inputX(dnb) $bottom \
+        bw [expr {$inverterX(1) - 0.5}] $top] {
+    set y [expr {$edge == $top ? $top - 0.5 : $bottom + 0.5}]
+    pin $net metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $edge
+}
 pin nbias metal2 30.0 [expr {$nbiasY - 0.13}] 31.0 [expr {$nbiasY + 0.13}]
 pin pcasc metal2 30.0 [expr {$pcascY - 0.13}] 31.0 [expr {$pcascY + 0.13}]
 pin pbias metal2 30.0 [expr {$pbiasY - 0.13}] 31.0 [expr {$pbiasY + 0.13}]
-pin nswitch metal2 68.8 [expr {$nswitchY - 0.13}] 69.0 [expr {$nswitchY + 0.13}]
-pin pswitch metal2 68.8 [expr {$pswitchY - 0.13}] 69.0 [expr {$pswitchY + 0.13}]
+foreach branch {1 2} {
+    set x [expr {$branchX($branch) - 0.3}]
+    pin pswitch$branch metal2 $x [expr {$pswitchY($branch) - 0.13}] [expr {$x + 0.2}] [expr {$pswitchY($branch) + 0.13}]
+    pin nswitch$branch metal2 $x [expr {$nswitchY($branch) - 0.13}] [expr {$x + 0.2}] [expr {$nswitchY($branch) + 0.13}]
+}
+pin bwi metal2 [expr {$inverterX(2) - 0.3}] [expr {$busY(upb) - 0.13}] [expr {$inverterX(2) + 0.1}] [expr {$busY(upb) + 0.13}]
 
 gds write cp.gds
 quit -noprompt

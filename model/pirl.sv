@@ -91,17 +91,25 @@ package pirl_blocks;
     endfunction
   endclass
 
-  // steered pump: the source and the sink each follow their measured curve against vctrl,
-  // scaled by their share of the final current while the bias settles after power-up
+  // steered pump: the source and the sink each follow their measured curve against vctrl in the
+  // setting bw, scaled by their share of the final current while the bias settles after power-up
+  // the shares were measured in the wide setting and hold in both
   class ChargePump;
-    Curve up_current = new;
-    Curve down_current = new;
+    Curve up_current[2];
+    Curve down_current[2];
     Curve up_start = new;
     Curve down_start = new;
 
-    function real current(bit up, bit dn, real vctrl, real t);
-      return (up ? up_start.at(t) * up_current.at(vctrl) : 0.0)
-           - (dn ? down_start.at(t) * down_current.at(vctrl) : 0.0);
+    function new();
+      foreach (up_current[bw]) begin
+        up_current[bw] = new;
+        down_current[bw] = new;
+      end
+    endfunction
+
+    function real current(bit bw, bit up, bit dn, real vctrl, real t);
+      return (up ? up_start.at(t) * up_current[bw].at(vctrl) : 0.0)
+           - (dn ? down_start.at(t) * down_current[bw].at(vctrl) : 0.0);
     endfunction
   endclass
 
@@ -111,6 +119,7 @@ package pirl_blocks;
   class LoopFilter;
     real r, c1, c2;
     real v1, v2;
+    real r_of[2];
 
     function void step(real i, real dt);
       real q, d, tau, settled;
@@ -120,6 +129,12 @@ package pirl_blocks;
       d = settled + (v2 - v1 - settled) * $exp(-dt / tau);
       v1 = (q - c2 * d) / (c1 + c2);
       v2 = v1 + d;
+    endfunction
+
+    // the filter's switch changes only the resistance in series with c1, so the charge on c1 and c2,
+    // and with it vctrl, carries over
+    function void select(bit bw);
+      r = r_of[bw];
     endfunction
   endclass
 
@@ -181,9 +196,12 @@ module pirl_model;
   LoopFilter lf = new;
   Oscillator vco = new;
   Divider div8 = new;
+  bit bw;
+  real switches[$];
 
   function automatic void read_parameters(string path);
     int fd, count, status;
+    bit narrow;
     string key, comment;
     real value, vctrl, up, down, start;
     fd = $fopen(path, "r");
@@ -197,12 +215,13 @@ module pirl_model;
           if ($fscanf(fd, "%f %f", vctrl, value) != 2) $fatal(1, "%s: short vco_curve", path);
           vco.frequency.add(vctrl, value);
         end
-      end else if (key == "pump_curve") begin
+      end else if (key == "pump_curve" || key == "pump_curve_narrow") begin
+        narrow = key == "pump_curve_narrow";
         status = $fscanf(fd, "%d", count);
         for (int k = 0; k < count; k++) begin
-          if ($fscanf(fd, "%f %f %f", vctrl, up, down) != 3) $fatal(1, "%s: short pump_curve", path);
-          cp.up_current.add(vctrl, up);
-          cp.down_current.add(vctrl, down);
+          if ($fscanf(fd, "%f %f %f", vctrl, up, down) != 3) $fatal(1, "%s: short %s", path, key);
+          cp.up_current[narrow].add(vctrl, up);
+          cp.down_current[narrow].add(vctrl, down);
         end
       end else if (key == "pump_start") begin
         status = $fscanf(fd, "%d", count);
@@ -214,7 +233,8 @@ module pirl_model;
       end else begin
         if ($fscanf(fd, "%f", value) != 1) $fatal(1, "%s: no value for %s", path, key);
         case (key)
-          "r_ohm": lf.r = value;
+          "r_ohm": lf.r_of[0] = value;
+          "r_narrow_ohm": lf.r_of[1] = value;
           "c1_f": lf.c1 = value;
           "c2_f": lf.c2 = value;
           "reset_delay_s": pfd.reset_delay = value;
@@ -225,13 +245,39 @@ module pirl_model;
       end
     end
     $fclose(fd);
-    if (vco.frequency.x.size() < 2 || cp.up_current.x.size() < 2 || cp.up_start.x.size() < 2)
-      $fatal(1, "%s: curves missing", path);
-    if (lf.r <= 0 || lf.c1 <= 0 || lf.c2 <= 0) $fatal(1, "%s: filter values missing", path);
+    if (vco.frequency.x.size() < 2 || cp.up_start.x.size() < 2) $fatal(1, "%s: curves missing", path);
+    if (lf.c1 <= 0 || lf.c2 <= 0) $fatal(1, "%s: filter capacitances missing", path);
+    foreach (lf.r_of[setting]) begin
+      if (cp.up_current[setting].x.size() < 2) $fatal(1, "%s: pump curve of bw = %0d missing", path, setting);
+      if (lf.r_of[setting] <= 0) $fatal(1, "%s: filter resistance of bw = %0d missing", path, setting);
+    end
+  endfunction
+
+  // +bw=START[,TIME...] gives the setting at power-up (0 wide, 1 narrow) and the times in seconds,
+  // rising, at which it changes to the other one
+  function automatic void read_schedule(string text);
+    string piece;
+    real value;
+    int first;
+    first = 0;
+    for (int k = 0; k <= text.len(); k++) begin
+      if (k < text.len() && text.getc(k) != ",") continue;
+      piece = text.substr(first, k - 1);
+      if ($sscanf(piece, "%f", value) != 1) $fatal(1, "+bw=%s: '%s' is not a number", text, piece);
+      if (first == 0) begin
+        if (value != 0 && value != 1) $fatal(1, "+bw=%s: the setting at power-up is 0 or 1", text);
+        bw = value != 0;
+      end else begin
+        if (value <= 0 || (switches.size() > 0 && value <= switches[$]))
+          $fatal(1, "+bw=%s: switching times must be positive and rising", text);
+        switches.push_back(value);
+      end
+      first = k + 1;
+    end
   endfunction
 
   initial begin
-    string parameters, edges_path, trace_path;
+    string parameters, edges_path, trace_path, schedule;
     int edges, trace, seed;
     real t, stop, trace_stop, dt, next_reference, next_sample, start, current;
 
@@ -241,7 +287,10 @@ module pirl_model;
     if (!$value$plusargs("stop=%f", stop)) $fatal(1, "no +stop=");
     if (!$value$plusargs("trace_stop=%f", trace_stop)) trace_stop = stop;
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "no +seed=");
+    if (!$value$plusargs("bw=%s", schedule)) $fatal(1, "no +bw=");
     read_parameters(parameters);
+    read_schedule(schedule);
+    lf.select(bw);
     vco.noise = new(longint'(seed));
 
     edges = $fopen(edges_path, "w");
@@ -258,9 +307,10 @@ module pirl_model;
       if (pfd.next_event() - t < dt) dt = pfd.next_event() - t;
       if (vco.time_to_edge(lf.v2) < dt) dt = vco.time_to_edge(lf.v2);
       if (t < reset_release && reset_release - t < dt) dt = reset_release - t;
+      if (switches.size() > 0 && switches[0] - t < dt) dt = switches[0] - t;
       if (dt < 1e-16) dt = 1e-16;
 
-      current = cp.current(pfd.up, pfd.dn, lf.v2, t);
+      current = cp.current(bw, pfd.up, pfd.dn, lf.v2, t);
       start = lf.v2;
       lf.step(current, dt);
       t += dt;
@@ -274,6 +324,11 @@ module pirl_model;
         next_reference += reference_period;
       end
       pfd.advance(t);
+      if (switches.size() > 0 && t >= switches[0] - 1e-16) begin
+        bw = !bw;
+        lf.select(bw);
+        void'(switches.pop_front());
+      end
 
       if (t >= next_sample && t <= trace_stop) begin
         $fwrite(trace, "%.9e %.9e %0d %0d\n", t, lf.v2, pfd.up, pfd.dn);

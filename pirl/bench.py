@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from pirl import measure, spice
-from pirl.run import TARGET_HZ, clock_edges, guarded, report, supply
+from pirl.run import REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES, clock_edges, guarded, report, supply
 from pirl.waves import read_columns, read_printed
 
 PROBE_WINDOW = (10e-9, 40e-9)
@@ -14,9 +14,16 @@ SEARCH_LOW = 0.3
 SEARCH_HIGH = 1.5
 SEARCH_STEPS = 10
 OFFSETS_PS = [-100, -75, -50, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 50, 75, 100]
-CHARGE_WINDOW = (55e-9, 75e-9)
+CHARGE_WINDOW = (35e-9, 55e-9)
+OFFSET_TOLERANCE = 0.5e-12
 NOISE_OFFSET = 1e6
 STAGES = 3
+SUFFIXES = {"wide": "", "narrow": "_narrow"}
+MODE_RELEASE = 90e-9
+MODE_SWITCHES = (1.0e-6, 1.7e-6)
+MODE_STOP = 2.5e-6
+MODE_MARGIN = 10e-9
+EXCURSION_SPAN = 300e-9
 
 
 def probe_frequency(voltage, name):
@@ -40,11 +47,13 @@ def locked_control():
 
 
 def pump_currents(vctrl):
+    """Iup and Idn at vctrl from one pump, as {setting: (up, down)} for the wide and narrow settings."""
     values = spice.simulate("bench/pump_lock.sp", "pump_lock", {"vctrl_lock": vctrl})
-    missing = {"iup", "idn"} - set(values)
+    names = {"wide": ("iup", "idn"), "narrow": ("iup_narrow", "idn_narrow")}
+    missing = {name for pair in names.values() for name in pair} - set(values)
     if missing:
         raise measure.MeasurementError(f"pump_lock printed no {', '.join(sorted(missing))}")
-    return values["iup"], values["idn"]
+    return {setting: (values[up], values[down]) for setting, (up, down) in names.items()}
 
 
 def reset_pulses(columns):
@@ -55,41 +64,111 @@ def reset_pulses(columns):
     return min(up_width, down_width), up_width - down_width
 
 
-def deadzone(args):
-    vctrl = locked_control()
+def deadzone_run(name, vctrl, offset_ps, clock_lead, setting):
+    """One deadzone run; its columns and fb's lag behind ref at mid-supply in the charge window."""
+    spice.simulate("bench/deadzone.sp", name, {"vctrl_lock": vctrl, "offset": f"{offset_ps}p", "clock_lead": clock_lead,
+                                               "narrow": int(setting == "narrow")})
+    columns = read_columns(spice.run_folder() / "deadzone.txt", ["time", "i(vhold)", "v(up)", "v(dn)", "v(ref)", "v(fb)"])
+    (spice.run_folder() / "deadzone.txt").rename(spice.run_folder() / f"{name}.txt")
+    threshold = supply() / 2
+    edges = [measure.rising_edges(columns["time"], columns[column], threshold) for column in ("v(ref)", "v(fb)")]
+    lags = measure.phase_offsets(*edges, CHARGE_WINDOW[0] - REFERENCE_PERIOD, CHARGE_WINDOW[1])
+    return columns, float(lags[-1])
+
+
+def fb_clock_lead(vctrl):
+    """Delay from the fb flop's clock source to fb at mid-supply, measured at zero lead."""
+    _, lag = deadzone_run("clock_lead", vctrl, 0, 0.0, "wide")
+    print(f"note: fb lags its clock source by {lag * 1e12:.2f} ps")
+    return lag
+
+
+def charge_curve(vctrl, clock_lead, setting):
+    """Net pump charge per reference cycle at each offset of OFFSETS_PS, and the reset pulses at zero offset."""
+    suffix = SUFFIXES[setting]
     charges = []
     for offset in OFFSETS_PS:
-        name = f"offset{offset:+04d}"
-        spice.simulate("bench/deadzone.sp", name, {"vctrl_lock": vctrl, "offset": f"{offset}p"})
-        columns = read_columns(spice.run_folder() / "deadzone.txt", ["time", "i(vhold)", "v(up)", "v(dn)"])
-        (spice.run_folder() / "deadzone.txt").rename(spice.run_folder() / f"{name}.txt")
+        name = f"offset{offset:+04d}{suffix}"
+        columns, lag = deadzone_run(name, vctrl, offset, clock_lead, setting)
+        if abs(lag - offset * 1e-12) > OFFSET_TOLERANCE:
+            raise measure.MeasurementError(f"{name}: fb lags ref by {lag * 1e12:.2f} ps, not {offset} ps")
         charge = measure.window_integral(columns["time"], columns["i(vhold)"], *CHARGE_WINDOW)
         charges.append(charge)
-        print(f"note: offset {offset:+d} ps net charge {charge * 1e15:+.4f} fC")
+        print(f"note: {setting} offset {offset:+d} ps net charge {charge * 1e15:+.4f} fC")
         if offset == 0:
-            reset_delay, skew = reset_pulses(columns)
-            report("reset_delay_ps", reset_delay * 1e12, digits=4)
-            report("skew_ps", skew * 1e12, digits=3)
+            pulses = reset_pulses(columns)
+    return charges, pulses
 
+
+def deadzone(args):
+    vctrl = locked_control()
     offsets = np.array(OFFSETS_PS) * 1e-12
-    report("zero_charge_fc", charges[OFFSETS_PS.index(0)] * 1e15, digits=4)
-    report("zero_crossing_ps", measure.zero_crossing(offsets, charges) * 1e12, digits=3)
-    report("reversals", measure.reversals(offsets, charges))
-    report("slope_ratio", measure.slope_ratio(offsets, charges), digits=4)
-    report("wrong_sign", measure.wrong_sign(offsets, charges))
-
-    up, down = pump_currents(vctrl)
-    report("iup_ua", up * 1e6, digits=5)
-    report("idn_ua", down * 1e6, digits=5)
+    currents = pump_currents(vctrl)
+    clock_lead = fb_clock_lead(vctrl)
+    for setting, suffix in SUFFIXES.items():
+        charges, (reset_delay, skew) = charge_curve(vctrl, clock_lead, setting)
+        report(f"reset_delay{suffix}_ps", reset_delay * 1e12, digits=4)
+        report(f"skew{suffix}_ps", skew * 1e12, digits=3)
+        report(f"zero_charge{suffix}_fc", charges[OFFSETS_PS.index(0)] * 1e15, digits=4)
+        report(f"zero_crossing{suffix}_ps", measure.zero_crossing(offsets, charges) * 1e12, digits=3)
+        report(f"reversals{suffix}", measure.reversals(offsets, charges))
+        report(f"slope_ratio{suffix}", measure.slope_ratio(offsets, charges), digits=4)
+        report(f"wrong_sign{suffix}", measure.wrong_sign(offsets, charges))
+        up, down = currents[setting]
+        report(f"iup{suffix}_ua", up * 1e6, digits=5)
+        report(f"idn{suffix}_ua", down * 1e6, digits=5)
 
 
 def pump_mc(args):
     vctrl = locked_control()
-    up, down = pump_currents(vctrl)
-    report("iup_ua", up * 1e6, digits=5)
-    report("idn_ua", down * 1e6, digits=5)
-    report("mismatch_pct", measure.mismatch_pct(up, down), digits=4)
-    report("signed_mismatch_pct", measure.signed_mismatch_pct(up, down), digits=4)
+    for setting, (up, down) in pump_currents(vctrl).items():
+        suffix = SUFFIXES[setting]
+        report(f"iup{suffix}_ua", up * 1e6, digits=5)
+        report(f"idn{suffix}_ua", down * 1e6, digits=5)
+        report(f"mismatch{suffix}_pct", measure.mismatch_pct(up, down), digits=4)
+        report(f"signed_mismatch{suffix}_pct", measure.signed_mismatch_pct(up, down), digits=4)
+
+
+def mode(args):
+    vctrl = locked_control()
+    narrow_start, narrow_stop = MODE_SWITCHES
+    spice.simulate("bench/mode.sp", "mode", {"vctrl_lock": vctrl, "release": MODE_RELEASE, "narrow_start": narrow_start,
+                                             "narrow_stop": narrow_stop, "stop": MODE_STOP + MODE_MARGIN})
+    mode_figures(spice.run_folder() / "mode.txt")
+
+
+def mode_figures(path):
+    """Figures of a mode run: lock before the first switch, window errors after it, narrow ripple."""
+    narrow_start, narrow_stop = MODE_SWITCHES
+    columns = read_columns(path, ["time", "v(out)", "v(xdut.vctrl)", "v(ref)", "v(xdut.fb)"])
+    time, vctrl_wave = columns["time"], columns["v(xdut.vctrl)"]
+    vdd = supply()
+    edges = clock_edges(time, columns["v(out)"], vdd)
+    width = WINDOW_CYCLES * REFERENCE_PERIOD
+
+    # locked before the first switch
+    settled = measure.frequency_error_pct(edges, narrow_start - width, narrow_start, TARGET_HZ)
+    report("wide_error_pct", settled)
+    if settled > TOLERANCE_PCT:
+        raise measure.MeasurementError(f"the wide loop is {settled:.4g}% off over the {WINDOW_CYCLES} reference cycles "
+                                       f"before the first switch, not within {TOLERANCE_PCT}%")
+
+    report("freq_error_pct", measure.largest_window_error(edges, TARGET_HZ, REFERENCE_PERIOD, WINDOW_CYCLES,
+                                                          narrow_start, MODE_STOP))
+    report("ripple_narrow_mv", measure.ripple(time, vctrl_wave, edges, narrow_stop - width, narrow_stop) * 1e3, digits=4)
+
+    # figures with no row
+    windows = {"wide": (narrow_start - width, narrow_start), "narrow": (narrow_stop - width, narrow_stop),
+               "back": (MODE_STOP - width, MODE_STOP)}
+    reference = clock_edges(time, columns["v(ref)"], vdd)
+    feedback = clock_edges(time, columns["v(xdut.fb)"], vdd)
+    for name, (start, stop) in windows.items():
+        offsets = measure.phase_offsets(reference, feedback, start, stop)
+        report(f"phase_offset_{name}_ps", np.mean(offsets) * 1e12, digits=4)
+        report(f"vctrl_{name}_v", measure.window_mean(time, vctrl_wave, start, stop), digits=5)
+    for name, before, switch in (("narrow", windows["wide"], narrow_start), ("wide", windows["narrow"], narrow_stop)):
+        excursion = measure.peak_excursion(time, vctrl_wave, edges, before, (switch, switch + EXCURSION_SPAN))
+        report(f"excursion_{name}_mv", excursion * 1e3, digits=4)
 
 
 def device_noise(values):
@@ -136,7 +215,7 @@ def phase_noise(vctrl):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pirl.bench")
-    benches = {"deadzone": deadzone, "pump_mc": pump_mc, "pnoise": pnoise}
+    benches = {"deadzone": deadzone, "mode": mode, "pump_mc": pump_mc, "pnoise": pnoise}
     parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
     return guarded(benches[args.bench], args)

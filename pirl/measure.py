@@ -121,6 +121,32 @@ def lock_time(edges, target, reference_period, window_cycles, tolerance_pct, sto
     return float(ends[index])
 
 
+def largest_window_error(edges, target, reference_period, window_cycles, start, stop):
+    """Largest error (%) from target of the mean frequency over every window of window_cycles
+    reference cycles that begins at start or a whole number of reference periods after it and ends
+    by stop."""
+    width = window_cycles * reference_period
+    count = math.floor((stop - start - width) / reference_period + 1e-9) + 1
+    if count < 1:
+        raise MeasurementError("run too short for one window after the start")
+    starts = start + np.arange(count) * reference_period
+    return max(frequency_error_pct(edges, begin, begin + width, target) for begin in starts)
+
+
+def peak_excursion(time, value, edges, before, after):
+    """Largest deviation, signed, of value averaged over each period between edges inside the
+    window after from its mean over the periods inside the window before (each a (start, stop) pair)."""
+    edges = np.asarray(edges, dtype=float)
+    means = []
+    for start, stop in (before, after):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 3:
+            raise MeasurementError("fewer than three rising edges in an excursion window")
+        means.append(period_averages(time, value, inside))
+    deviation = means[1] - np.mean(means[0])
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
 def cycles_per_period(clock_edges, divided_edges, start):
     """Clock edges between each pair of consecutive divided-clock edges after start."""
     clock = np.asarray(clock_edges, dtype=float)

@@ -24,7 +24,8 @@ def tuning(args):
 
 
 def pump(args):
-    columns = read_columns(run_folder() / "pump.txt", ["v(vctrl)", "iup", "idn"])
+    settings = {"": ("iup", "idn"), "_narrow": ("iup_narrow", "idn_narrow")}
+    columns = read_columns(run_folder() / "pump.txt", ["v(vctrl)", *(name for pair in settings.values() for name in pair)])
     vctrl = columns["v(vctrl)"]
     high = supply() - args.headroom if args.headroom is not None else args.high
     if vctrl.min() > args.low + 1e-3 or vctrl.max() < high - 1e-3:
@@ -32,10 +33,13 @@ def pump(args):
     if np.max(np.diff(np.sort(vctrl))) > 0.05 + 1e-6:
         raise measure.MeasurementError("sweep steps are wider than 50 mV")
     inside = (vctrl >= args.low - 1e-3) & (vctrl <= high + 1e-3)
-    for up, down, voltage in zip(columns["iup"][inside], columns["idn"][inside], vctrl[inside]):
-        print(f"note: vctrl {voltage:.3f} V  Iup {up * 1e6:.4f} uA  Idn {down * 1e6:.4f} uA")
     print(f"note: judged over {args.low} to {high:.3f} V")
-    report("mismatch_pct", measure.mismatch_pct(columns["iup"][inside], columns["idn"][inside]))
+    for suffix, (up_name, down_name) in settings.items():
+        up, down = columns[up_name][inside], columns[down_name][inside]
+        for current_up, current_down, voltage in zip(up, down, vctrl[inside]):
+            print(f"note: {suffix.strip('_') or 'wide'} vctrl {voltage:.3f} V  Iup {current_up * 1e6:.4f} uA  "
+                  f"Idn {current_down * 1e6:.4f} uA")
+        report(f"mismatch{suffix}_pct", measure.mismatch_pct(up, down))
 
 
 def loop(args):

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -12,8 +13,11 @@ from pirl import measure, model
 from pirl.run import REFERENCE_PERIOD, TARGET_HZ, guarded
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+SETTINGS = ("wide", "narrow")
+NETLISTS = {"extracted": "the extracted core", "schematic": "the schematic"}
 SEEDS = range(1, 21)
 SPECTRUM_CORNER = "tt"
+TRANSISTOR_CORNER = "tt"
 SPECTRUM_STOP = 2.005e-3
 SPECTRUM_SEGMENT = 200000
 LINEAR_RANGE = (0.4, 1.4)
@@ -24,13 +28,17 @@ def corner_supplies():
     return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
 
 
-def seed_statistics(parameters, folder):
+def seed_statistics(parameters, folder, setting):
+    """Lock time and jitter of each seed, from power-up with bw held in the given setting."""
+    narrow = setting == "narrow"
+    stop = model.NARROW_LOCK_STOP if narrow else model.LOCK_STOP
     locks, jitters = [], []
     for seed in SEEDS:
-        edges, trace = model.run_model(parameters, f"seed{seed:02d}", model.JITTER_STOP, seed)
-        _, locked, _ = model.lock_figures(edges, trace)
+        edges, trace = model.run_model(parameters, f"{setting}{seed:02d}", model.JITTER_STOP, seed,
+                                       trace_stop=stop + 10e-9, bw=int(narrow))
+        _, locked, _ = model.lock_figures(edges, trace, stop)
         if locked is None:
-            raise measure.MeasurementError(f"{folder}: seed {seed} does not lock by {model.LOCK_STOP * 1e6:g} us")
+            raise measure.MeasurementError(f"{folder}: {setting}, seed {seed} does not lock by {stop * 1e6:g} us")
         locks.append(locked)
         jitters.append(model.jitter(edges))
     return np.array(locks), np.array(jitters)
@@ -95,10 +103,11 @@ def records(args):
         parameters = folder / "model_params.txt"
         if not parameters.is_file():
             raise measure.MeasurementError(f"{parameters}: no such file")
-        locks, jitters = seed_statistics(parameters, folder)
-        rows.append((corner, locks, jitters))
-        print(f"note: {corner} lock {locks.mean() * 1e9:.0f} ns mean over {len(locks)} seeds, "
-              f"jitter {jitters.mean() * 1e12:.3f} ps mean")
+        statistics = {setting: seed_statistics(parameters, folder, setting) for setting in SETTINGS}
+        rows.append((corner, statistics))
+        for setting, (locks, jitters) in statistics.items():
+            print(f"note: {corner} {setting} lock {locks.mean() * 1e9:.0f} ns mean over {len(locks)} seeds, "
+                  f"jitter {jitters.mean() * 1e12:.3f} ps mean")
 
         voltages, frequencies = model.read_vco_curve(folder, supplies[corner])
         locked = model.crossing(voltages, frequencies, TARGET_HZ)
@@ -114,11 +123,31 @@ def records(args):
                            if line.startswith("diffusion_s ")))
     free = TARGET_HZ**2 * diffusion / offsets**2
 
+    transistors = narrow_lock(Path(args.narrow_loop))
+    model_narrow = dict(rows)[TRANSISTOR_CORNER]["narrow"][0]
+    print(f"note: {TRANSISTOR_CORNER} narrow lock from power-up {transistors * 1e9:.0f} ns on transistors, "
+          f"{model_narrow.mean() * 1e9:.0f} ns mean in the model")
+
     figures = Path(args.figures)
     figures.mkdir(parents=True, exist_ok=True)
     plot_kvco(curves, figures / "records_kvco.png", args.label)
     plot_spectrum(offsets, closed, free, figures / "records_spectrum.png", args.label)
-    write_page(Path(args.page), args.label, rows, linearity, offsets, closed, free)
+    write_page(Path(args.page), args.label, NETLISTS[args.netlists], rows, linearity, offsets, closed, free,
+               (transistors, model_narrow))
+
+
+def narrow_lock(folder):
+    """Lock time (s) that the narrow loop testbench's post script printed in its run folder."""
+    path = folder / "post.log"
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    found = re.findall(r"^lock_time_ns = (\S+)$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{path}: {len(found)} lock_time_ns lines, not one")
+    try:
+        return float(found[0]) * 1e-9
+    except ValueError:
+        raise measure.MeasurementError(f"{path}: lock_time_ns is not a number") from None
 
 
 def level_at(offsets, spectrum_values, offset):
@@ -134,13 +163,13 @@ def free_level(free, offsets, offset):
     return free[0] * (offsets[0] / offset) ** 2
 
 
-def write_page(path, label, rows, linearity, offsets, closed, free):
+def write_page(path, label, netlists, rows, linearity, offsets, closed, free, narrow):
     lines = [
         "Records",
         "=======",
         "",
         "These figures come from the real-number model, run on the block figures that the model",
-        "testbench measured at each corner on the extracted core, and are too long for CI. The page,",
+        f"testbench measured at each corner on {netlists}, and are too long for CI. The page,",
         "records_kvco.png and records_spectrum.png are written by `make records` (python3 -m",
         f"pirl.records), here from {label}. The phase noise and jitter rest on the .noise estimate of",
         "the ring and are estimates.",
@@ -148,34 +177,45 @@ def write_page(path, label, rows, linearity, offsets, closed, free):
         "Lock time and jitter over seeds",
         "-------------------------------",
         "",
-        f"Each corner ran from power-up with vctrl at ground with seeds 1 to {len(SEEDS)}. Lock time is",
-        "the loop testbench's definition, and jitter is integrated from 10 kHz to 25 MHz over 200 us.",
+        f"Each corner ran from power-up with vctrl at ground with seeds 1 to {len(SEEDS)}, once in each",
+        "setting with bw held from power-up. Lock time is the loop testbench's definition, with its last",
+        f"window ending at {model.LOCK_STOP * 1e6:g} us in the wide setting and at {model.NARROW_LOCK_STOP * 1e6:g} us in the narrow one.",
+        "Jitter is integrated from 10 kHz to 25 MHz over 200 us. Each cell gives the mean over the",
+        "seeds and, in parentheses, their range.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Corner",
-        "     - Lock time, mean (ns)",
-        "     - Lock time, range (ns)",
-        "     - Jitter, mean (ps rms)",
-        "     - Jitter, range (ps rms)",
+        "     - Lock time, wide (ns)",
+        "     - Lock time, narrow (ns)",
+        "     - Jitter, wide (ps rms)",
+        "     - Jitter, narrow (ps rms)",
     ]
-    for corner, locks, jitters in rows:
-        lines += [f"   * - {corner}",
-                  f"     - {locks.mean() * 1e9:.0f}",
-                  f"     - {locks.min() * 1e9:.0f} to {locks.max() * 1e9:.0f}",
-                  f"     - {jitters.mean() * 1e12:.3f}",
-                  f"     - {jitters.min() * 1e12:.3f} to {jitters.max() * 1e12:.3f}"]
+    for corner, statistics in rows:
+        lines.append(f"   * - {corner}")
+        for setting in SETTINGS:
+            locks = statistics[setting][0] * 1e9
+            lines.append(f"     - {locks.mean():.0f} ({locks.min():.0f} to {locks.max():.0f})")
+        for setting in SETTINGS:
+            jitters = statistics[setting][1] * 1e12
+            lines.append(f"     - {jitters.mean():.3f} ({jitters.min():.3f} to {jitters.max():.3f})")
+    transistors, model_narrow = narrow
     lines += [
+        "",
+        f"The transistors' narrow loop from power-up at {TRANSISTOR_CORNER}, the loop testbench with bw held at 1 and run to",
+        f"{model.NARROW_LOCK_STOP * 1e6:g} us on the same netlists (bench loop_narrow of crossings/pirl.toml, in the same make records),",
+        f"locks in {transistors * 1e9:.0f} ns, against {model_narrow.mean() * 1e9:.0f} ns for the model over the seeds above",
+        f"({(model_narrow.mean() / transistors - 1) * 100:+.1f}%).",
         "",
         "Tuning linearity",
         "----------------",
         "",
         "Kvco is the slope between neighbouring points of the model testbench's tuning sweep (100 mV",
-        "steps, 20 mV from 0.7 to 1.2 V). The table gives its least and greatest value with vctrl from",
-        f"{LINEAR_RANGE[0]} to {LINEAR_RANGE[1]} V, where the pump is specified, beside the slope at lock that the",
-        "phase margin uses. Below about 0.55 V the ring runs on the floor that its weak paths set, so",
-        "Kvco there is near zero and may be slightly negative.",
+        "steps from 0 V to the supply, and 20 mV steps around the crossing of 400 MHz). The table gives",
+        f"its least and greatest value with vctrl from {LINEAR_RANGE[0]} to {LINEAR_RANGE[1]} V, where the pump is specified,",
+        "beside the slope at lock that the phase margin uses. Below about 0.55 V the ring runs on the",
+        "floor that its weak paths set, so Kvco there is near zero and may be slightly negative.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -224,7 +264,11 @@ def write_page(path, label, rows, linearity, offsets, closed, free):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pirl.records")
     parser.add_argument("run", help="output folder of signoff sim with the model testbench at tt, ss_cold and ff_hot")
+    parser.add_argument("--narrow-loop", required=True,
+                        help="run folder of the narrow loop testbench at tt, whose post.log holds lock_time_ns")
     parser.add_argument("--label", required=True, help="the run that made the block figures, for the page")
+    parser.add_argument("--netlists", choices=sorted(NETLISTS), default="extracted",
+                        help="what that run simulated, for the page (signoff sim with --schematic: schematic)")
     parser.add_argument("--page", default="doc/records.rst")
     parser.add_argument("--figures", default="doc/figures")
     args = parser.parse_args(argv)

@@ -33,7 +33,8 @@ def simulate(template, name, params=None, root=None):
     Returns the "name = value" lines that the run printed. Any error in the log fails the run.
     """
     root = Path(root or Path(__file__).resolve().parent.parent)
-    lines = (root / template).read_text().splitlines()
+    # $ROOT in a template is the project root, for the levels above the listed cells
+    lines = (root / template).read_text().replace("$ROOT", str(root)).splitlines()
     if not lines:
         raise SimulationError(f"{template}: empty deck")
     folder = run_folder()

@@ -11,15 +11,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pirl import bench, measure, model
+from pirl import bench, loop, measure, model
 from pirl.run import REFERENCE_PERIOD, TARGET_HZ, guarded
 from pirl.waves import read_columns
 
 LIMITS = ROOT / "signoff" / "pirl.limits.toml"
-FIGURES = ("tuning", "lock", "deadzone")
+FIGURES = ("tuning", "lock", "deadzone", "transfer")
 TUNING_POINTS = {"tuning_low": 0.3, "tuning_high": 1.5}
 TRACE_START = 1e-9
 SIZE = (8, 4.5)
+TRANSFER_BAND = (1e4, 25e6)
+SETTING_STYLES = {"wide": "-", "narrow": "--"}
 DPI = 100
 
 
@@ -91,12 +93,25 @@ def period_means(time, value, stop, source):
 
 
 def net_charges(folder):
-    """Net pump charge per reference cycle at each phase offset of the deadzone testbench."""
-    charges = []
-    for offset in bench.OFFSETS_PS:
-        columns = read_columns(folder / f"offset{offset:+04d}.txt", ["time", "i(vhold)"])
-        charges.append(measure.window_integral(columns["time"], columns["i(vhold)"], *bench.CHARGE_WINDOW))
-    return np.array(bench.OFFSETS_PS, dtype=float), np.array(charges)
+    """Net pump charge per reference cycle at each phase offset of the deadzone testbench, by setting."""
+    curves = {}
+    for setting, suffix in bench.SUFFIXES.items():
+        charges = []
+        for offset in bench.OFFSETS_PS:
+            columns = read_columns(folder / f"offset{offset:+04d}{suffix}.txt", ["time", "i(vhold)"])
+            charges.append(measure.window_integral(columns["time"], columns["i(vhold)"], *bench.CHARGE_WINDOW))
+        curves[setting] = (np.array(bench.OFFSETS_PS, dtype=float), np.array(charges))
+    return curves
+
+
+def closed_loop(folder):
+    """Frequency and |out phase / ref phase| over the divide ratio, in dB, of each setting."""
+    frequency = np.logspace(np.log10(TRANSFER_BAND[0]), np.log10(TRANSFER_BAND[1]), 400)
+    transfers = {}
+    for setting, values in model.loop_values(folder / "model_params.txt").items():
+        gain = loop.open_loop(frequency, *values)
+        transfers[setting] = 20 * np.log10(np.abs(gain / (1 + gain)))
+    return frequency, transfers
 
 
 def run_folder(run, bench_name, corner):
@@ -165,11 +180,35 @@ def draw_lock(traces, corners, path, label, left_out):
 def draw_deadzone(charges, corners, path, label, left_out):
     plt, figure, axes = new_figure("Net pump charge per reference cycle (deadzone testbench)", label, left_out)
     axes.axhline(0, color="grey", linewidth=0.8)
-    for name, (offsets, values) in charges.items():
-        axes.plot(offsets, values * 1e15, marker=".", color=corners[name]["colour"], label=corner_name(name, corners[name]))
+    for name, curves in charges.items():
+        colour = corners[name]["colour"]
+        for setting, style in SETTING_STYLES.items():
+            offsets, values = curves[setting]
+            axes.plot(offsets, values * 1e15, marker=".", color=colour, linestyle=style)
+        axes.plot([], [], color=colour, linewidth=6, label=corner_name(name, corners[name]))
+    for setting, style in SETTING_STYLES.items():
+        axes.plot([], [], color="black", linestyle=style, label=f"{setting} (bw = {int(setting == 'narrow')})")
     axes.set_xlabel("phase offset, ref leading fb (ps)")
     axes.set_ylabel("net charge into vctrl (fC)")
     axes.legend(fontsize=8)
+    save(plt, figure, path)
+
+
+def draw_transfer(transfers, corners, path, label, left_out):
+    title = "Closed-loop transfer, out phase over ref phase and the divide ratio (linear loop, model testbench figures)"
+    plt, figure, axes = new_figure(title, label, left_out)
+    for name, (frequency, curves) in transfers.items():
+        colour = corners[name]["colour"]
+        for setting, style in SETTING_STYLES.items():
+            axes.semilogx(frequency, curves[setting], color=colour, linestyle=style)
+        axes.plot([], [], color=colour, linewidth=6, label=corner_name(name, corners[name]))
+    for setting, style in SETTING_STYLES.items():
+        axes.plot([], [], color="black", linestyle=style, label=f"{setting} (bw = {int(setting == 'narrow')})")
+    axes.axhline(-3, color="grey", linestyle=":", linewidth=1)
+    axes.set_ylim(-30, 6)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(fontsize=8, loc="lower left")
     save(plt, figure, path)
 
 
@@ -191,7 +230,7 @@ def figures(args):
 
     # every input is read before the first figure is written
     bounds = tuning_limits(limits) if "tuning" in wanted else None
-    curves, traces, charges = {}, {}, {}
+    curves, traces, charges, transfers = {}, {}, {}, {}
     for name, corner in corners.items():
         if "tuning" in wanted:
             curves[name] = model.read_vco_curve(run_folder(run, "model", name), corner["vdd"])
@@ -202,6 +241,8 @@ def figures(args):
                             period_means(time, vctrl, model.LOCK_STOP, f"{name} model_trace.txt"))
         if "deadzone" in wanted:
             charges[name] = net_charges(run_folder(run, "deadzone", name))
+        if "transfer" in wanted:
+            transfers[name] = closed_loop(run_folder(run, "model", name))
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -211,6 +252,8 @@ def figures(args):
         draw_lock(traces, corners, out / "lock.png", args.label, left_out)
     if "deadzone" in wanted:
         draw_deadzone(charges, corners, out / "deadzone.png", args.label, left_out)
+    if "transfer" in wanted:
+        draw_transfer(transfers, corners, out / "transfer.png", args.label, left_out)
 
 
 def main(argv=None):

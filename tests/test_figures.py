@@ -40,3 +40,18 @@ def test_unknown_corner_fails():
     assert list(figures.corner_table(limits, ["tt"])) == ["tt"]
     with pytest.raises(measure.MeasurementError):
         figures.corner_table(limits, ["ff_hot"])
+
+
+def test_closed_loop_of_the_case_parameters(tmp_path):
+    (tmp_path / "model_params.txt").write_text((Path(__file__).parent / "cases" / "model_params_tt.txt").read_text())
+    frequency, transfers = figures.closed_loop(tmp_path)
+    corners = {}
+    for setting, gain in transfers.items():
+        assert gain[0] == pytest.approx(0.0, abs=0.01)
+        corners[setting] = frequency[np.nonzero(gain < -3)[0][0]]
+    assert 0.3 < corners["narrow"] / corners["wide"] < 0.6
+
+
+def test_closed_loop_needs_the_parameters(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        figures.closed_loop(tmp_path)

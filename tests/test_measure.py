@@ -79,6 +79,39 @@ def test_lock_time_is_none_when_never_locked():
     assert measure.lock_time(edges, 400e6, 20e-9, 20, 0.1, 3e-6) is None
 
 
+def test_largest_window_error_after_the_start():
+    # 400 MHz with a slip of 0.8 ns spread over 100 ns from 1.4 us: a window holding the whole slip
+    # is 0.8 ns / 400 ns = 0.2% slow, and windows that begin before 1.0 us are not counted
+    edges = np.arange(0.0, 2.51e-6, 2.5e-9)
+    slip = np.clip((edges - 1.4e-6) / 0.1e-6, 0.0, 1.0) * 0.8e-9
+    early = np.clip((edges - 0.4e-6) / 0.1e-6, 0.0, 1.0) * 1.6e-9
+    error = measure.largest_window_error(edges + slip + early, 400e6, 20e-9, 20, 1.0e-6, 2.5e-6)
+    assert error == pytest.approx(0.2, rel=1e-3)
+    assert measure.largest_window_error(edges + early, 400e6, 20e-9, 20, 1.0e-6, 2.5e-6) == pytest.approx(0.0, abs=1e-9)
+    assert measure.largest_window_error(edges + early, 400e6, 20e-9, 20, 0.3e-6, 2.5e-6) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_largest_window_error_needs_a_window():
+    with pytest.raises(MeasurementError):
+        measure.largest_window_error(np.arange(0.0, 2.51e-6, 2.5e-9), 400e6, 20e-9, 20, 2.2e-6, 2.5e-6)
+
+
+def test_peak_excursion_keeps_its_sign():
+    time = np.linspace(0, 1e-6, 100001)
+    edges = np.arange(0.1e-9, 1e-6, 2.5e-9)
+    for bump in (2e-3, -3e-3):
+        vctrl = 0.9 + bump * np.exp(-(((time - 0.6e-6) / 30e-9) ** 2)) + 0.05 * np.sin(2 * np.pi * 400e6 * time)
+        excursion = measure.peak_excursion(time, vctrl, edges, (0.1e-6, 0.4e-6), (0.5e-6, 0.8e-6))
+        assert excursion == pytest.approx(bump, rel=0.02)
+
+
+def test_peak_excursion_needs_edges_in_both_windows():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError):
+        measure.peak_excursion(time, np.zeros_like(time), np.arange(0.1e-9, 0.45e-6, 2.5e-9), (0.1e-6, 0.4e-6),
+                               (0.5e-6, 0.8e-6))
+
+
 # ripple and power
 
 def test_ripple_averages_each_period():

@@ -31,7 +31,9 @@ def test_tuning_reports_each_clock_and_a_bound(cases, capsys):
 
 def test_pump_mismatch_of_known_sweep(cases, capsys):
     assert post.main(["pump"]) == 0
-    assert figures(capsys.readouterr().out)["mismatch_pct"] == pytest.approx(0.6 / 19.9 * 100, rel=1e-5)
+    found = figures(capsys.readouterr().out)
+    assert found["mismatch_pct"] == pytest.approx(0.6 / 19.9 * 100, rel=1e-5)
+    assert found["mismatch_narrow_pct"] == pytest.approx(0.4 / 10.1 * 100, rel=1e-5)
 
 
 def test_pump_mismatch_below_the_supply(cases, capsys):

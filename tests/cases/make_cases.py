@@ -64,7 +64,9 @@ def main():
     vctrl = np.arange(0.4, 1.4 + 1e-9, 0.05)
     iup = 20e-6 * (1.0 - 0.02 * (vctrl - 0.4))
     idn = 20e-6 * (1.0 + 0.01 * (vctrl - 0.4))
-    write("pump.txt", ["v(vctrl)", "iup", "idn"], [vctrl, iup, idn])
+    iup_narrow = 10e-6 * (1.0 + 0.03 * (vctrl - 0.4))
+    idn_narrow = 10e-6 * (1.0 - 0.01 * (vctrl - 0.4))
+    write("pump.txt", ["v(vctrl)", "iup", "idn", "iup_narrow", "idn_narrow"], [vctrl, iup, idn, iup_narrow, idn_narrow])
 
     # loop from power-up: 390 MHz, then 400 MHz from 500 ns with 45% duty and 0.5 ps of edge timing
     # modulation at 50 MHz (a spur of 20 log10(pi * 0.5 ps / 2.5 ns) = -64.04 dBc); fb lags ref by 30 ps

@@ -1,0 +1,33 @@
+PIRL loop from power-up in the narrow setting
+
+.include ip/pirl.spice
+.include build/div8.spice
+
+* supply ramp, bias and divider reset
+vdd vdd 0 pwl(0 0 50n {vdd})
+iibias vdd ibias 10u
+vrst rstsrc 0 pwl(0 0 80n 0 80.1n {vdd})
+rrst rstsrc rst_n 1k
+
+* reference, 50 MHz
+vref refsrc 0 pulse(0 {vdd} 100n 100p 100p 9.9n 20n)
+rref refsrc ref 50
+
+* narrow setting throughout
+vbw bwsrc 0 {vdd}
+rbw bwsrc bw 1k
+
+xdut ref rst_n ibias bw out vdd 0 pirl
+cout out 0 100f
+
+* every node starts at ground, the control node included
+.tran 10p 6.01u uic
+.save v(out) v(xdut.vctrl) v(vdd) i(vdd) v(ref) v(xdut.fb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.txt v(out) v(xdut.vctrl) v(vdd) i(vdd) v(ref) v(xdut.fb)
+.endc
+.end
