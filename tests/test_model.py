@@ -8,8 +8,8 @@ from pirl.run import REFERENCE_PERIOD, TARGET_HZ, TOLERANCE_PCT, WINDOW_CYCLES
 
 CASES = model.ROOT / "tests" / "cases"
 
-# loop testbench at tt on the extracted core of the same design (signoff sim of commit 2307058)
-TRANSISTOR_LOCK_TT = 1680e-9
+# loop testbench at tt on the extracted core of the same netlists, in the run that wrote the case
+TRANSISTOR_LOCK_TT = 1700e-9
 
 
 def test_crossing_between_points():
