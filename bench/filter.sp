@@ -5,8 +5,9 @@ loop filter impedance at vctrl over the loop band, in one setting
 * starts to short the narrow segment.
 vdrive vctrl 0 dc {vctrl_lock} ac 1
 
-* setting, 0 wide and 1 narrow
-vbwb bwb 0 {vdd * (1 - narrow)}
+* setting, 0 wide and 1 narrow, through the output of the pump's bwb inverter
+vbwb bwbsrc 0 {vdd * (1 - narrow)}
+rbwb bwbsrc bwb 1k
 
 xdut vctrl bwb 0 lf
 

@@ -173,6 +173,97 @@ The findings D1 to D5 are those of "Design review of the plan" (Review of the dr
        and the crossing record judges 0.4 V to vdd - 0.37 V (pump_range).
      - test_pump_mismatch_below_the_supply; "Crossings"
 
+Review of the second-bandwidth and macro plan
+---------------------------------------------
+
+The findings M1, M2 and M5 are those of "Design review of the plan" (Review of the second-bandwidth
+and macro plan) that bear on the second loop bandwidth. M3 and M4 bear on the whole macro drawn and
+are listed in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A filter switch beside vctrl at ss_cold (1.074 V locked, 1.62 V supply) has both halves of a
+       transmission gate at or below threshold, and a gate large enough injects 190 to 245 fC, which
+       moves a 20-cycle window by 0.32 to 0.54% against mode_change's 0.1%.
+     - high
+     - The 4.3 kOhm segment sits between C1's bottom plates and vss, shorted in the wide setting by
+       a 10/0.15 um NMOS to vss with bwb on its gate (ip/lf.spice, layout/lf.tcl). It needs no
+       well and no vdd.
+     - mode_change at every corner on the extracted core (mode testbench, README); the filter's fit
+       in both settings (filter values in the model testbench)
+   * - M2
+     - The filter testbench read R from the admittance at 1 GHz, where the segment's node
+       capacitance shorts the segment, so the narrow R would read 8.6 kOhm for 12.8.
+     - high
+     - bench/filter.sp writes the impedance at vctrl from 10 kHz to 25 MHz at the corner's locked
+       vctrl in each setting, and pirl/filter.py fits R, C1 and C2 to it by least squares.
+     - tests/test_filter.py (the narrow R within 1% with 0.3 pF across the segment, a factor of 2
+       seen, bad inputs refused); loop_stability_narrow and bandwidth_ratio from those values
+   * - M5
+     - A mode testbench from power-up through both switches would take about 21 minutes a corner
+       and bring CI to 75 to 80 minutes.
+     - medium
+     - The mode testbench finds the locked vctrl by bisection, starts the loop with the filter
+       precharged there (2.5 us in all, switches at 1.0 and 1.7 us) and has minutes of its own;
+       the configurations run side by side.
+     - mode run times and CI wall time, below
+
+Review of the model, logic and datasheet as built
+-------------------------------------------------
+
+The findings L1 to L4 are those of "Design review of the plan" (Review of the model, logic and
+datasheet as built).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - CI took 37 min 23 s against the aim of 30, the faults check alone 972 s.
+     - medium
+     - `make check` runs the three configurations side by side and records each one's wall time.
+       The filter fault's build remakes lf alone and the new mode-logic fault's cp alone. The new
+       fault is aimed at pump_mismatch, a row of one corner whose testbench runs in seconds. The
+       model testbench runs its tuning sweep in two sessions (coarse, then fine around the lock).
+     - CI wall time and each configuration's time, below
+   * - L2
+     - The loop's phase offset at lock was -24.8 ps at ss_cold, while the deadzone testbench put the
+       zero of the net charge at -1.04 ps.
+     - low
+     - A run with fb from the divider's dfrtp_1 in the deadzone testbench moved the zero from -7.4
+       to -30.5 ps at ss_cold (schematic): the flop's slower output edge, not the detector, set the
+       offset. The flop that drives fb is now a dfrtp_4, and the deadzone testbench drives fb from
+       it with its a21oi load, as the loop does (design failures, "Phase offset at ss_cold set by the
+       edge of fb"; datasheet, Headroom).
+     - deadzone rows at every corner with fb from the flop; the loop's and the mode testbench's
+       phase offsets in the README
+   * - L3
+     - pirl/post.py also served bench, model, flow and divider as their helper module.
+     - low
+     - The run-folder, supply, report and error-guard helpers and the lock measure's constants are
+       in pirl/run.py.
+     - pytest, which imports every module
+   * - L4
+     - ip/vco.spice's comments gave the ring's maximum and floors without naming the view.
+     - low
+     - Each figure in those comments names its view and corner (the extracted ring at the
+       crossing slow_cold_low_passives for the maximum, the extracted ring and the schematic at tt
+       and ff_hot for the floors).
+     - reading of ip/vco.spice against the README's tuning figures
+
 Run times
 ---------
 

@@ -14,7 +14,7 @@ SEARCH_LOW = 0.3
 SEARCH_HIGH = 1.5
 SEARCH_STEPS = 10
 OFFSETS_PS = [-100, -75, -50, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 50, 75, 100]
-CHARGE_WINDOW = (35e-9, 55e-9)
+CHARGE_WINDOW = (15e-9, 35e-9)
 OFFSET_TOLERANCE = 0.5e-12
 NOISE_OFFSET = 1e6
 STAGES = 3
@@ -71,9 +71,15 @@ def deadzone_run(name, vctrl, offset_ps, clock_lead, setting):
     columns = read_columns(spice.run_folder() / "deadzone.txt", ["time", "i(vhold)", "v(up)", "v(dn)", "v(ref)", "v(fb)"])
     (spice.run_folder() / "deadzone.txt").rename(spice.run_folder() / f"{name}.txt")
     threshold = supply() / 2
-    edges = [measure.rising_edges(columns["time"], columns[column], threshold) for column in ("v(ref)", "v(fb)")]
-    lags = measure.phase_offsets(*edges, CHARGE_WINDOW[0] - REFERENCE_PERIOD, CHARGE_WINDOW[1])
-    return columns, float(lags[-1])
+    reference, feedback = (measure.rising_edges(columns["time"], columns[column], threshold) for column in ("v(ref)", "v(fb)"))
+    reference = reference[(reference >= CHARGE_WINDOW[0]) & (reference <= CHARGE_WINDOW[1])]
+    if len(reference) != 1 or len(feedback) == 0:
+        raise measure.MeasurementError(f"{name}: {len(reference)} reference edges in the charge window, not one, "
+                                       f"or no feedback edge")
+    lag = float(feedback[np.argmin(np.abs(feedback - reference[0]))] - reference[0])
+    if abs(lag) > REFERENCE_PERIOD / 2:
+        raise measure.MeasurementError(f"{name}: no feedback edge within half a period of the reference edge")
+    return columns, lag
 
 
 def fb_clock_lead(vctrl):

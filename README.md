@@ -12,13 +12,22 @@ that a unity-gain buffer holds at the control voltage. The current sources there
 drain voltage in both states, and no charge is shared when the switches move, so the control-node
 ripple that would become column-to-column timing error stays far below its limit.
 
+The static input bw selects the loop bandwidth for the sensor's two frame rates. With bw at 0 the
+loop is the wide one (Icp 30 uA, R 8.5 kOhm). With bw at 1 two of the pump's three unit pairs send
+both their currents to the dump node at all times, so Icp falls to 10 uA, and a 4.3 kOhm segment
+under C1 is no longer shorted, so R rises to 12.8 kOhm: the crossover falls to about half and the
+phase margin rises. No bias node moves between the settings, and bw may change while the loop is
+locked.
+
 ```
                  +-------+  up, upb   +-------+  vctrl  +-----------------+  clk   +--------+
   ref 50 MHz --->|  pfd  |----------->|  cp   |----+--->|       vco       |------->| outbuf |---> out (100 fF)
                  | reset |  dn, dnb   | steer |    |    | ring, TG tuning |        |        |
             +--->| delay |----------->| + buf |   [lf]  | gate drive, tap |        |        |---+
             |    +-------+            +-------+    |    +-----------------+        +--------+   | div_clk
-            |                  ibias 10 uA --^    vss                                           |
+            |                          ^  ^   |    |                                            |
+            |             ibias 10 uA -+  |   +bwb-+                                            |
+            |                       bw ---+       vss                                           |
             |  fb 50 MHz                   +------+                                              |
             +------------------------------| div8 |<---------------------------------------------+
                              rst_n ------->+------+
@@ -27,13 +36,22 @@ ripple that would become column-to-column timing error stays far below its limit
 | Block | File | Function |
 |---|---|---|
 | pfd | ip/pfd.spice | two resettable flip-flops with D tied high, NAND reset through a delay chain, complementary outputs |
-| cp | ip/cp.spice, layout/cp.tcl | bias mirror fed by ibias, cascoded PMOS source and NMOS sink of 30 uA (three mirror units each), steering switches, dump-node buffer; ports dump and sense, joined at the top level |
-| lf | ip/lf.spice, layout/lf.tcl | 8.5 kOhm res_high_po in series with 17.5 pF (ten cap_mim_m3_1 units), and 0.6 pF from vctrl to vss |
+| cp | ip/cp.spice, layout/cp.tcl | bias mirror fed by ibias, cascoded PMOS source and NMOS sink of 30 uA split into branches of one and two mirror units, each branch with its own steering pair driven through a nand or nor that holds the setting, input inverters for the detector's outputs, dump-node buffer, and the inverter that makes bwb from bw; ports dump and sense, joined at the top level |
+| lf | ip/lf.spice, layout/lf.tcl | 8.5 kOhm res_high_po in series with 17.5 pF (ten cap_mim_m3_1 units) and a 4.3 kOhm segment under C1 that a 10/0.15 um NMOS shorts while bwb is high, and 0.6 pF from vctrl to vss |
 | vco | ip/vco.spice, layout/vco.tcl | three inverters joined by transmission gates, gate drive for vctrlb, restoring tap to clk |
 | outbuf | ip/outbuf.spice | tapered chain to out, separate small chain to div_clk |
-| div8 | rtl/div8.sv | self-correcting four-flop Johnson counter, synthesised to sky130_fd_sc_hd by `make div8` |
-| pirl | ip/pirl.spice | top level, included by the testbenches |
-| model | model/pirl.sv | real-number model of the loop in Verilator, built by `make model`, run by the model testbench (pirl/model.py) on block figures that ngspice measures at each corner |
+| div8 | rtl/div8.sv | self-correcting four-flop Johnson counter, synthesised to sky130_fd_sc_hd by `make div8`, the flop that drives fb a dfrtp_4 |
+| pirl | ip/pirl.spice | top level (ports ref rst_n ibias bw out vdd vss), included by the testbenches |
+| model | model/pirl.sv | real-number model of the loop in Verilator, built by `make model`, run by the model testbench (pirl/model.py) on block figures that ngspice measures at each corner, with bw as a timed input |
+
+| Port | Direction | Description |
+|---|---|---|
+| ref | input | 50 MHz reference |
+| rst_n | input | divider reset, active low, released after the supply has settled |
+| ibias | input | 10 uA sunk into the pump's NMOS mirror diode |
+| bw | input | loop bandwidth, 0 wide and 1 narrow, static, may change while locked |
+| out | output | 400 MHz into 100 fF |
+| vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Results
 
