@@ -16,7 +16,7 @@ vd dsrc 0 pulse({vdd} 0 7n 100p 100p 9.9n 20n)
 rd dsrc d 1k
 vrst rstsrc 0 pwl(0 0 1n 0 1.1n {vdd})
 rrst rstsrc rst_n 1k
-xfb clk d rst_n 0 0 vdd vdd fb sky130_fd_sc_hd__dfrtp_4
+xfb clk d rst_n 0 0 vdd vdd fb sky130_fd_sc_hd__dfrtp_2
 xfbload 0 0 fb 0 0 vdd vdd fbload sky130_fd_sc_hd__a21oi_1
 
 * setting, 0 wide and 1 narrow

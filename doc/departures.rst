@@ -44,8 +44,8 @@ Steering drive of the two branches
    across corners, and mp_dnd in the PFD was retuned for the new drive (2.8 um).
 
 Feedback flip-flop
-   The divider's flop that drives fb is the kit's dfrtp_4, the others dfrtp_1 (scripts/div8.tcl).
-   The dfrtp_1's slower output edge at ss_cold put the detector's balance 23 ps away from that of a
+   The divider's flop that drives fb is the kit's dfrtp_2, the others dfrtp_1 (scripts/div8.tcl).
+   The dfrtp_1's slower output edge at ss_cold put the detector's balance 22 ps away from that of a
    sharp edge (design failures, "Phase offset at ss_cold set by the edge of fb"). The divider's
    flow synthesises rtl/div8.sv itself and may choose other cells; its rows time that netlist.
 

@@ -245,9 +245,10 @@ datasheet as built).
      - low
      - A run with fb from the divider's dfrtp_1 in the deadzone testbench moved the zero from -7.4
        to -30.5 ps at ss_cold (schematic): the flop's slower output edge, not the detector, set the
-       offset. The flop that drives fb is now a dfrtp_4, and the deadzone testbench drives fb from
-       it with its a21oi load, as the loop does (design failures, "Phase offset at ss_cold set by the
-       edge of fb"; datasheet, Headroom).
+       offset. The flop that drives fb is now a dfrtp_2, which moves the balance by 6 ps from that
+       of a sharp edge, and the deadzone testbench drives fb from it with its a21oi load, as the
+       loop does (design failures, "Phase offset at ss_cold set by the edge of fb"; datasheet,
+       Headroom).
      - deadzone rows at every corner with fb from the flop; the loop's and the mode testbench's
        phase offsets in the README
    * - L3

@@ -167,8 +167,8 @@ Detector balance on the extracted pump
    wide setting and +0.30, +0.31 and +0.24 fC in the narrow one at tt, ss_cold and ff_hot (mp_dnd
    2.2 um, deadzone testbench), a zero crossing of -20 ps in the narrow setting at tt. The wiring
    of the drive gates and the switch nodes had added to the switches' charge. mp_dnd went to
-   2.8 um, which gives -0.05, -0.17 and -0.04 fC wide and +0.11, -0.09 and +0.11 fC narrow on the
-   extracted pump.
+   2.8 um, which gives +0.03, +0.08 and +0.02 fC wide and +0.13, 0.00 and +0.13 fC narrow on the
+   extracted pump with fb from the divider's dfrtp_2.
 
 Filter switch's unused gate contact
    The filter's 10/0.15 um switch was first generated with gate contacts at both ends. The unused
@@ -215,10 +215,16 @@ Phase offset at ss_cold set by the edge of fb
    20 to 80% with a slow tail above 1.3 V, against 60 ps for the source. With fb from that flop
    and its a21oi load, the zero crossing moved from -7.4 to -30.5 ps at ss_cold (schematic), past
    the 25 ps of deadzone_sign, and by -6 and -2.5 ps at tt and ff_hot. Inverters in front of the
-   detector's inputs did not help, because their own delay follows the slope of their input. The
-   flop that drives fb is now the kit's dfrtp_4 (scripts/div8.tcl), whose edge rises in 59 ps at
-   ss_cold, and the zero crossing with it is -9.2 ps. The deadzone testbench drives fb from that
-   flop with its a21oi load, as in the loop.
+   detector's inputs did not help, because their own delay follows the slope of their input.
+
+   A dfrtp_4 in place of the last flop gave an edge of 59 ps and moved the balance by 1.7 ps from
+   the source's, but its slower clock to q made its path through the correction term the
+   divider's longest, 1.506 ns derated in ss_n40C_1v60 against 1.337 ns, within 8 ps of the
+   ring's shortest period at slow_cold_low_passives. The flop that drives fb is the kit's
+   dfrtp_2 (scripts/div8.tcl), whose edge rises in 67 ps and moves the balance by 6.1 ps from the
+   source's at ss_cold (22.4 ps for the dfrtp_1, schematic pump), and the divider's longest path
+   stays 1.337 ns. The deadzone testbench drives fb from that flop with its a21oi load, as in the
+   loop.
 
 Divider
 -------
@@ -266,152 +272,6 @@ Fine steps of the tuning sweep missed the schematic's lock at ff_hot
    run of the drawn-core landing had no model figure there. The fine steps now cover 110 mV on
    each side of the crossing that the 100 mV steps find (0.64 to 0.84 V at ff_hot on the
    schematic).
-
-C1 chosen with the model").
-
-Buffer offset
-   A five-transistor buffer left 5 to 15 mV of systematic offset between the dump node and vctrl,
-   from the drain-voltage mismatch of its load at about 35 dB of gain. It became a two-stage
-   amplifier whose output PMOS runs at the same current density as the loads.
-
-Buffer input range
-   Buffer loads at L = 1 um (PMOS threshold about 1.1 V at ss_cold) ended the input range near
-   1.1 V. The loads went to L = 0.25 um.
-
-Mirrors in triode at ss_cold
-   The NMOS mirrors sat in triode at ss_cold, and the cascode of the leg that feeds the PMOS
-   reference had under 0.1 V, so Iup was 1.25% low. The NMOS mirror moved to W/L 8/2.5 and the
-   PMOS bias resistor was trimmed.
-
-Charge held on the switch node
-   Wide PMOS cascodes on the switch node stored charge while both switches were off and released
-   it with a time constant near 0.3 ns, so up pulses lost about 18% of an edge time (-0.15 fC). The
-   output cascode was narrowed and the PMOS switch widened to 4 um. That moved the reference
-   cascode's drain, so a replica switch was added to the reference branch.
-
-Cascode density
-   Widening the NMOS leg cascode alone raised Iup by 2 to 5%, because its current density no
-   longer matched the reference cascode. It was put back.
-
-Switch-node spread under mismatch
-   Minimum NMOS switches moved the switch node by 20 mV (sigma) between states under mismatch,
-   giving 0.23 fC of charge spread. At W/L 2/0.3 the spread fell to 0.116 fC.
-
-Buffer stability with dn alone asserted
-   With a 25 uA output sink, only 5 uA was left in the buffer's output stage when dn alone was
-   asserted. The compensation zero moved into the right half-plane and the phase margin was 31
-   degrees. A 40 uA sink, about 8 kOhm of nulling resistance and eight output units restored 74 to
-   88 degrees in every steering state.
-
-Second setting's steering drive through transmission gates
-   The first drive for the split branches fed every steering switch's gate through a
-   transmission gate, always on in branch one and opened in the narrow setting in branch two, with
-   pulls that then held the switches. At ss_cold both halves of each gate sit near threshold at
-   mid-supply, so the switch edges slowed and the net charge at zero offset went to +2.2 fC, with
-   the zero crossing at -43.5 ps and one wrong sign beyond 25 ps (deadzone testbench, schematic).
-   Each gate became a nand or a nor whose second input holds the setting, driving the switch rail
-   to rail at every corner.
-
-Charge at zero offset with the nand and nor drive
-   With the nand and nor drive the net charge at zero offset was -0.43, -0.42 and -0.59 fC at tt,
-   ss_cold and ff_hot (zero crossing 11.7, 11.4 and 15.8 ps, schematic, fb from a source). The
-   offset was alike at the three corners, because both switches to vctrl are now timed by the
-   detector's transmission-gate paths. The PFD's mp_dnd went from 2.55 to 2.0 um, which starts the
-   down current later, and the zero crossing moved to 3.8, -9.2 and 11.2 ps (schematic, fb from the
-   divider's flop).
-
-PFD
----
-
-Complementary outputs skewed across corners
-   An inverter against a transmission gate, both driving the pump's switches directly, gave 20 to
-   60 ps of skew between up and upb at ss_cold and ff_hot, because the gate's delay moves
-   differently from an inverter's. The pair was moved one stage back, in front of identical final
-   inverters, and the skew fell to 6 ps or less.
-
-Keeper across the complementary pair
-   Weak cross-coupled inverters across up and upb made the skew worse (13 to 34 ps), because the
-   rising output fights the keeper's NMOS. They were removed.
-
-Reset delay too long
-   The first reset chain gave 200 to 228 ps at tt. Only the edges that assert the reset were sized
-   up, which gave 176 ps at tt and 261 ps at ss_cold.
-
-Net charge at zero phase offset
-   With the first PFD, pfd and cp together gave +0.35 fC at zero offset at tt (17 ps times Icp),
-   against a budget of 12 ps. The pump alone, driven with exactly complementary edges, gave
-   -0.04 fC. The up pump's switch to vctrl was driven by the inverter path and the down pump's by
-   the transmission-gate path, so their timing differences added up, and at the set edge dnb fell
-   late against dn, which left the dump switch on and sent about 0.3 fC of down charge to the dump
-   node. The down side got one more inverter, so both switches to vctrl are driven by the inverter
-   path, and mp_dnd (2.55 um) sets where dn ends. The charge at zero offset is now -0.09, +0.10 and
-   -0.04 fC at tt, ss_cold and ff_hot (deadzone testbench in the run that the README names).
-
-Keepers doubled the width spread
-   Weak cross-coupled keepers between the complementary nodes, with a faster reset chain, also
-   reached 0.09 fC, but doubled the spread of the dn pulse width under mismatch (7.8 ps sigma).
-   They were dropped for the change of inverter order above.
-
-Phase offset at ss_cold set by the edge of fb
-   The loop settled with fb 24.8 ps ahead of ref at ss_cold (extracted core), while the deadzone
-   testbench put the zero of the net charge at -1.04 ps. The testbench drove fb from a source with
-   100 ps edges, the loop from the divider's dfrtp_1, whose output at ss_cold rises in 101 ps from
-   20 to 80% with a slow tail above 1.3 V, against 60 ps for the source. With fb from that flop
-   and its a21oi load, the zero crossing moved from -7.4 to -30.5 ps at ss_cold (schematic), past
-   the 25 ps of deadzone_sign, and by -6 and -2.5 ps at tt and ff_hot. Inverters in front of the
-   detector's inputs did not help, because their own delay follows the slope of their input. The
-   flop that drives fb is now the kit's dfrtp_4 (scripts/div8.tcl), whose edge rises in 59 ps at
-   ss_cold, and the zero crossing with it is -9.2 ps. The deadzone testbench drives fb from that
-   flop with its a21oi load, as in the loop.
-
-Divider
--------
-
-Set flip-flop too slow
-   A self-correcting Johnson counter with one gate on each path needs a set-type flip-flop
-   (dfstp_1), which is 0.5 ns slower from clock to output at ss_n40C_1v60 and failed setup. Every
-   flip-flop is reset-type (dfrtp_1), and the correction term before the first flop is an
-   inverter and an and-or-invert gate.
-
-Blackbox cells without directions
-   Yosys's check reported the flip-flop outputs as undriven, because the kit cells were read as
-   blackboxes without port directions. The Liberty file is now read with read_liberty -lib first.
-
-Hold repair on the reset input
-   In the first flow run, hold repair put a 1.09 ns delay chain on rst_n to meet its removal check,
-   which took the slow corner's setup slack down to 0.08 ns. The release of rst_n is asynchronous
-   and happens once after power-up. From the reset state only stage 0 loads a 1, so a release that
-   one flop misses delays fb by one clock and leaves the count legal. The SDC therefore sets a
-   false path for hold from rst_n, and recovery is still timed (scripts/flow/div8.sdc).
-
-Core too small for the power grid
-   A 30 um square core stopped pdngen with PDN-0185, because no met5 strap fitted. The core is
-   40 um square in a 50 um die.
-
-Model
------
-
-Model locked 100 ns early
-   The first model at tt locked in 1860 ns against the transistors' 1960 ns (design with twelve
-   C1 units). A 300 ns transistor run of the loop at tt that saved up, dn and vctrl showed up
-   asserted from 125 ns while vctrl stayed at ground until about 165 ns, because the pump's source
-   bias settles slowly after power-up. The pump alone from power-up (bench/model_startup.sp)
-   reaches half its source current at 170 ns at tt. The model testbench now measures each
-   current's share of its final value after power-up, and the model scales the pump by it. The
-   model's lock at tt moved to 1920 ns.
-
-Tuning sweep short of the supply
-   The model's tuning sweep stepped by 100 mV from 0 V and stopped at 1.6 and 1.9 V at the 1.62 and
-   1.98 V corners, and the model testbench refused it. The sweep's last point is now the supply.
-
-Fine steps of the tuning sweep miss the schematic's lock at ff_hot (open)
-   The model testbench sweeps the ring in 20 mV steps from 0.7 to 1.2 V only, where every lock of
-   the extracted core falls (0.84 to 1.07 V at the corners, 0.92 to 0.97 V at the crossings), and
-   it refuses a lock that lies less than 50 mV inside that band. On the schematic, whose drawn
-   blocks carry no wire load, the ring locks at 0.734 V at ff_hot, so the schematic run of the
-   README refused the model there. CI was not affected. The fine steps should follow the lock found
-   in the coarse steps. That change is not made in this landing, because it moves the model's
-   figures in CI.
 
 C1 chosen with the model
    The lock at tt took 1960 ns on the extracted core against the 1.8 us budget of "PIRL
@@ -471,4 +331,3 @@ Last window of a run ending on its last edge
    20-cycle window ends, so the window reached past the last rising edge of out and the run
    failed. Both runs now go 10 ns past the last window, as the loop testbench's 3.01 us run does
    for its window ending at 3 us.
-

@@ -108,9 +108,10 @@ mn_dnbuf dn_buffer state_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 mp_dnbuf dn_buffer state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The pmos sets when dn_drive rises, which starts the pump's down current. It
 * offsets the charge that the steering switches and their drive gates leave at
-* zero phase, to -0.09, -0.04 and -0.14 fC at tt, ss_cold and ff_hot (schematic,
-* fb from the divider's flop), so check the net charge at zero offset after any
-* change to the outputs or the pump's drive.
+* zero phase. On the extracted pump, with fb from the divider's flop, that is
+* +0.03, +0.08 and +0.02 fC at tt, ss_cold and ff_hot in the wide setting and
+* +0.13, 0.00 and +0.13 fC in the narrow one, so check the net charge at zero
+* offset after any change to the outputs or the pump's drive.
 mn_dnd dn_drive dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnd dn_drive dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * same as the up side

@@ -40,7 +40,7 @@ locked.
 | lf | ip/lf.spice, layout/lf.tcl | 8.5 kOhm res_high_po in series with 17.5 pF (ten cap_mim_m3_1 units) and a 4.3 kOhm segment under C1 that a 10/0.15 um NMOS shorts while bwb is high, and 0.6 pF from vctrl to vss |
 | vco | ip/vco.spice, layout/vco.tcl | three inverters joined by transmission gates, gate drive for vctrlb, restoring tap to clk |
 | outbuf | ip/outbuf.spice | tapered chain to out, separate small chain to div_clk |
-| div8 | rtl/div8.sv | self-correcting four-flop Johnson counter, synthesised to sky130_fd_sc_hd by `make div8`, the flop that drives fb a dfrtp_4 |
+| div8 | rtl/div8.sv | self-correcting four-flop Johnson counter, synthesised to sky130_fd_sc_hd by `make div8`, the flop that drives fb a dfrtp_2 |
 | pirl | ip/pirl.spice | top level (ports ref rst_n ibias bw out vdd vss), included by the testbenches |
 | model | model/pirl.sv | real-number model of the loop in Verilator, built by `make model`, run by the model testbench (pirl/model.py) on block figures that ngspice measures at each corner, with bw as a timed input |
 
