@@ -124,3 +124,22 @@ PFD charge at zero offset under mismatch
    No row of the specification holds the PFD's net charge at zero offset under mismatch. A design
    run of the first PFD and pump gave a spread of about 0.18 fC (one sigma, schematic); it has not
    been run on the extracted pump.
+
+Phase offset in the narrow setting
+   The narrow setting settles with fb further ahead of ref than the wide one (mode testbench, in
+   the README's run), because the switches' own charge, which the detector's tuning leaves near
+   zero in the wide setting, weighs three times as much against a third of the current. No row
+   holds the static phase offset; the deadzone rows of both settings hold its sign and slope.
+
+Mode signal beside vctrl at the level above
+   bwb swings the whole supply at a change of setting, and 4.9 fF of coupling to vctrl in the
+   first drawing of the pump stepped vctrl by about 10 mV (design failures, "Mode signal beside
+   vctrl in the first drawn pump"). Inside cp and lf it is now kept away from vctrl. The wire
+   between cp's and lf's bwb pins belongs to the level above, which is not drawn yet, and must
+   keep the same distance or a vss shield.
+
+Drawing procs of the layout scripts
+   The three layout scripts each define their own small drawing procs (rect, vias, taps), which
+   `duplicates` flags. A shared file of them is allowed but was not made, because moving vco.tcl
+   onto it would change a drawing that this change does not otherwise touch.
+
