@@ -12,7 +12,7 @@ from pirl.waves import read_columns, read_printed
 PROBE_WINDOW = (10e-9, 40e-9)
 SEARCH_LOW = 0.3
 SEARCH_HIGH = 1.5
-SEARCH_STEPS = 10
+SEARCH_TOLERANCE = 0.5e-3
 OFFSETS_PS = [-100, -75, -50, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 50, 75, 100]
 CHARGE_WINDOW = (15e-9, 35e-9)
 OFFSET_TOLERANCE = 0.5e-12
@@ -41,7 +41,7 @@ def locked_control():
         probes.append(voltage)
         return probe_frequency(voltage, f"probe{len(probes):02d}")
 
-    voltage, _ = measure.bisect(probe, SEARCH_LOW, min(SEARCH_HIGH, supply()), TARGET_HZ, SEARCH_STEPS)
+    voltage, _ = measure.locate(probe, SEARCH_LOW, min(SEARCH_HIGH, supply()), TARGET_HZ, SEARCH_TOLERANCE)
     report("vctrl_lock_v", voltage, digits=4)
     return voltage
 

@@ -377,11 +377,15 @@ def signed_mismatch_pct(up, down):
     return float(mismatch[0] * 100.0)
 
 
-def bisect(probe, low, high, target, steps):
-    """Control voltage at which probe(v), a rising Frequency, meets target.
+def locate(probe, low, high, target, tolerance, most=30):
+    """Control voltage at which probe(v), a rising Frequency, meets target, and the log of probes.
 
     The target must be bracketed: below it at low and above it at high. Bounds count only where
-    they decide the side. Returns the midpoint after the given number of halvings and the log.
+    they decide the side. The bracket shrinks by false position with the Illinois rule (the end
+    kept twice in a row has its distance from the target halved), and each probe stays at least
+    tolerance/2 inside the bracket, so the last step closes it. The answer is the straight line's
+    crossing between the bracket's ends once it is no wider than tolerance, or its middle where
+    the low end is a bound. Fails after most probes.
     """
     log = []
 
@@ -390,21 +394,42 @@ def bisect(probe, low, high, target, steps):
         log.append((voltage, result))
         if result.bound:
             if result.hz <= target:
-                return -1
+                return -1, None
             raise MeasurementError(f"probe at {voltage:.4f} V gave only a bound {result.describe()}, which decides nothing")
-        return -1 if result.hz < target else 1
+        return (-1 if result.hz < target else 1), result.hz - target
 
-    if side(low) != -1:
+    if tolerance <= 0 or not low < high:
+        raise MeasurementError(f"no search between {low:.4g} and {high:.4g} V to {tolerance:.3g} V")
+    sign, low_gap = side(low)
+    if sign != -1:
         raise NotBracketed(f"frequency at the low end ({low:.3f} V) is not below the target")
-    if side(high) != 1:
+    sign, high_gap = side(high)
+    if sign != 1:
         raise NotBracketed(f"frequency at the high end ({high:.3f} V) is not above the target")
-    for _ in range(steps):
-        middle = (low + high) / 2.0
-        if side(middle) < 0:
-            low = middle
+    # gaps as measured, and as weighted by the Illinois rule
+    weighted_low, weighted_high, moved = low_gap, high_gap, 0
+    while high - low > tolerance:
+        if len(log) >= most:
+            raise MeasurementError(f"no bracket of {tolerance * 1e3:.3g} mV after {most} probes")
+        if weighted_low is None:
+            middle = (low + high) / 2.0
         else:
-            high = middle
-    return (low + high) / 2.0, log
+            middle = low + weighted_low * (low - high) / (weighted_high - weighted_low)
+            middle = min(max(middle, low + tolerance / 2.0), high - tolerance / 2.0)
+        sign, gap = side(middle)
+        if sign < 0:
+            low, low_gap, weighted_low = middle, gap, gap
+            if moved < 0:
+                weighted_high /= 2.0
+            moved = -1
+        else:
+            high, high_gap, weighted_high = middle, gap, gap
+            if moved > 0 and weighted_low is not None:
+                weighted_low /= 2.0
+            moved = 1
+    if low_gap is None:
+        return (low + high) / 2.0, log
+    return low + low_gap * (low - high) / (high_gap - low_gap), log
 
 
 def ring_phase_noise(frequency, offset, stage_jitter, stages):

@@ -329,31 +329,57 @@ def linear_vco(voltage):
     return measure.Frequency(400e6 + 700e6 * (voltage - 0.9))
 
 
-def test_bisect_finds_locked_control():
-    voltage, log = measure.bisect(linear_vco, 0.5, 1.5, 400e6, 16)
-    assert voltage == pytest.approx(0.9, abs=1e-4)
-    assert len(log) == 18
+def test_locate_finds_locked_control():
+    voltage, log = measure.locate(linear_vco, 0.5, 1.5, 400e6, 0.5e-3)
+    assert voltage == pytest.approx(0.9, abs=1e-6)
+    assert len(log) <= 5
 
 
-def test_bisect_fails_when_not_bracketed():
+def bent_vco(lock):
+    """A ring with a floor below 0.5 V and a curve above it that meets 400 MHz at lock."""
+    gain = 175e6 / (lock - 0.5) ** 1.2
+
+    def probe(voltage):
+        if voltage < 0.35:
+            return measure.Frequency(225e6, bound=True)
+        return measure.Frequency(225e6 + gain * max(voltage - 0.5, 0.0) ** 1.2)
+    return probe
+
+
+@pytest.mark.parametrize("lock", [0.7, 0.85, 0.94, 1.07, 1.25, 1.4])
+def test_locate_on_a_bent_curve_within_the_tolerance(lock):
+    voltage, log = measure.locate(bent_vco(lock), 0.3, 1.5, 400e6, 0.5e-3)
+    assert voltage == pytest.approx(lock, abs=0.25e-3)
+    # fewer probes than halving 1.2 V to the same bracket would take (2 ends and 12 halvings)
+    assert len(log) <= 10
+
+
+def test_locate_fails_when_not_bracketed():
     with pytest.raises(measure.NotBracketed):
-        measure.bisect(linear_vco, 0.95, 1.5, 400e6, 16)
+        measure.locate(linear_vco, 0.95, 1.5, 400e6, 0.5e-3)
     with pytest.raises(measure.NotBracketed):
-        measure.bisect(linear_vco, 0.5, 0.85, 400e6, 16)
+        measure.locate(linear_vco, 0.5, 0.85, 400e6, 0.5e-3)
 
 
-def test_bisect_uses_a_bound_only_where_it_decides():
+def test_locate_fails_after_its_probes():
+    with pytest.raises(measure.MeasurementError):
+        measure.locate(bent_vco(0.94), 0.3, 1.5, 400e6, 1e-9, most=6)
+    with pytest.raises(measure.MeasurementError):
+        measure.locate(linear_vco, 0.5, 1.5, 400e6, 0.0)
+
+
+def test_locate_uses_a_bound_only_where_it_decides():
     def stalled_below(voltage):
         return measure.Frequency(66e6, bound=True) if voltage < 0.6 else linear_vco(voltage)
 
-    voltage, _ = measure.bisect(stalled_below, 0.3, 1.5, 400e6, 16)
-    assert voltage == pytest.approx(0.9, abs=1e-4)
+    voltage, _ = measure.locate(stalled_below, 0.3, 1.5, 400e6, 0.5e-3)
+    assert voltage == pytest.approx(0.9, abs=0.25e-3)
 
     def loose_bound(voltage):
         return measure.Frequency(1e9, bound=True) if voltage < 0.6 else linear_vco(voltage)
 
     with pytest.raises(measure.MeasurementError):
-        measure.bisect(loose_bound, 0.3, 1.5, 400e6, 16)
+        measure.locate(loose_bound, 0.3, 1.5, 400e6, 0.5e-3)
 
 
 # phase noise
