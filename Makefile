@@ -35,10 +35,13 @@ build/model/pirl_model: model/pirl.sv
 test:
 	python3 -m pytest -q tests
 
+# cores for the runs outside CI, for example make records JOBS=3 beside another run
+JOBS ?= $(shell nproc)
+
 # outside ci: each block's shortest testbench and the loop at the crossings of the specified ranges
 CROSSINGS = slow_cold_low_passives,slow_cold_high_supply,fast_hot_low_supply,fast_cold_high_passives
 crossings: div8 layout divider-path
-	signoff sim crossings/pirl.toml loop tuning cpamp deadzone pump_range divider_count \
+	signoff sim -j $(JOBS) crossings/pirl.toml loop tuning cpamp deadzone pump_range divider_count \
 	  --corner $(CROSSINGS) --out build/crossings >build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
 
@@ -52,9 +55,9 @@ filter-values: layout
 # the transistors' narrow lock from power-up at tt
 RECORDS_LABEL = make records on $(shell git describe --always --dirty) of $(shell date -u +%F)
 records: div8 layout model
-	signoff sim signoff/pirl.toml model --corner tt,ss_cold,ff_hot --out build/records >build/records.log 2>&1; \
+	signoff sim -j $(JOBS) signoff/pirl.toml model --corner tt,ss_cold,ff_hot --out build/records >build/records.log 2>&1; \
 	  status=$$?; cat build/records.log; [ $$status -eq 0 ] || exit $$status
-	signoff sim crossings/pirl.toml loop_narrow --corner tt --out build/records_narrow >build/records_narrow.log 2>&1; \
+	signoff sim -j $(JOBS) crossings/pirl.toml loop_narrow --corner tt --out build/records_narrow >build/records_narrow.log 2>&1; \
 	  status=$$?; cat build/records_narrow.log; [ $$status -eq 0 ] || exit $$status
 	python3 -m pirl.records build/records --narrow-loop build/records_narrow/spec/loop_narrow/tt --label "$(RECORDS_LABEL)"
 

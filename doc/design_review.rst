@@ -211,9 +211,9 @@ are listed in signoff/pending until it is built.
      - A mode testbench from power-up through both switches would take about 21 minutes a corner
        and bring CI to 75 to 80 minutes.
      - medium
-     - The mode testbench finds the locked vctrl by bisection, starts the loop with the filter
-       precharged there (2.5 us in all, switches at 1.0 and 1.7 us) and has minutes of its own;
-       the configurations run side by side.
+     - The mode testbench finds the locked vctrl by a search on the ring (false position),
+       starts the loop with the filter precharged there (2.5 us in all, switches at 1.0 and
+       1.7 us) and has minutes of its own; the configurations run side by side.
      - mode run times and CI wall time, below
 
 Review of the model, logic and datasheet as built
@@ -238,7 +238,16 @@ datasheet as built).
        The filter fault's build remakes lf alone and the new mode-logic fault's cp alone. The new
        fault is aimed at pump_mismatch, a row of one corner whose testbench runs in seconds. The
        model testbench runs its tuning sweep in two sessions (coarse, then fine around the lock).
-     - CI wall time and each configuration's time, below
+       The command testbenches find the locked vctrl by false position in 7 or 8 probes of the
+       ring instead of 12 halvings, and solve the pump's currents at lock as DC operating points
+       instead of an 800 ns transient (the same currents to five digits, the same pump_mc figures
+       to four). Not met: CI still takes CI_WALL, for two causes that lie in signoff's scheduling,
+       which the project does not change. signoff starts the runs in the order of the
+       specification's rows, so the mode testbench's three runs of about 16 minutes, whose rows
+       come last, start only once the block testbenches have taken their cores; and its faults
+       check gives each of the seven faults one core (8 cores over 7 faults), so the PFD fault's
+       three deadzone runs go one after another.
+     - CI wall time and each configuration's time, below (open, with its causes)
    * - L2
      - The loop's phase offset at lock was -24.8 ps at ss_cold, while the deadzone testbench put the
        zero of the net charge at -1.04 ps.

@@ -331,3 +331,20 @@ Last window of a run ending on its last edge
    20-cycle window ends, so the window reached past the last rising edge of out and the run
    failed. Both runs now go 10 ns past the last window, as the loop testbench's 3.01 us run does
    for its window ending at 3 us.
+
+CI over its aim with the mode testbench
+   The first CI run with both settings (a clean clone of commit a5dd98f, SIGNOFF PASS for every
+   configuration) took 51 min 40 s. Its spec check took 1970 s: the mode testbench's runs, whose
+   rows come last, started at 985 s, once every earlier testbench had taken its core, and ran
+   933 to 981 s; 30 pump_mc samples of about 100 s each had held five cores for 11 minutes
+   before them. Its faults check took 1105 s, of which the PFD fault's three deadzone runs took
+   1104 s one after another, since signoff gives each of the seven faults one core. Each
+   pump_mc sample and each command testbench found the locked vctrl in 12 probes of the ring
+   by halving, and read the pump's currents from an 800 ns transient. The search is now false
+   position with the Illinois rule to a 0.5 mV bracket (7 or 8 probes, and a locked vctrl
+   within a few uV of the ring's 400 MHz point where halving left up to 0.6 mV), and the
+   currents are four DC operating points of the same netlist, equal to the transient's to five
+   digits. A `signoff sim` of pump_mc and deadzone on the extracted core gave the same pump_mc
+   figures to four digits and deadzone figures within 0.01 ps and 0.0004 fC. The order of the
+   runs and the faults' cores are signoff's; the CI time that remains is in "Design review"
+   (L1).
