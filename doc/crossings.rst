@@ -7,12 +7,12 @@ them the other ways that the specified ranges allow. They are [[corner]] entries
 crossings/pirl.toml, which includes signoff/pirl.toml and adds two testbenches of its own, so CI
 never runs them. `make crossings` runs every testbench named below once at each crossing.
 
-Every figure on this page comes from one run: `make crossings` on 2026-12-23 on the working tree
-that was then committed unchanged as commit 2307058 (signoff sim on 8 cores, one ngspice thread a
-run), with cp, lf and vco as extracted
-layouts (capacitance only) and pfd, outbuf and the divider as schematics. Nothing on this page
-failed. The divider's paths come from `make divider-path` on commit b5d8bf3, whose divider and
-ring are those of 2307058; only C1 differs.
+Every figure on this page comes from one run: `make crossings JOBS=2` on 2026-12-24 on commit
+23df83d, whose circuits and testbenches are those of the CI run of 1dee479 (signoff sim on 2
+cores beside other runs, one ngspice thread a run), with cp, lf and vco as extracted layouts
+(capacitance only) and pfd, outbuf and the divider as schematics. The deadzone and pump_range
+testbenches run both settings; the loop holds bw at 0. Nothing on this page failed. The
+divider's paths come from `make divider-path` in the same make crossings.
 
 .. list-table::
    :header-rows: 1
@@ -51,29 +51,39 @@ The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground, wit
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+The largest filter with the lowest loop gain (fast_hot_low_supply and fast_cold_high_passives)
+locks last, in 1920 ns. With twelve C1 units the same crossings took 2200 and 2180 ns and were
+still moving by 5 to 6 ps over the last 20 reference cycles (make crossings on commit 51ef4d6).
+The smallest filter (slow_cold_low_passives) has the largest ripple. Its phase offset at lock was
+-28.1 ps with the dfrtp_1 that drove fb before (make crossings on commit 2307058), and is -3.94 ps
+with the dfrtp_2 (design failures, "Phase offset at ss_cold set by the edge of fb").
+
+Blocks
+------
+
+* - Figure
      - slow_cold_low_passives
      - slow_cold_high_supply
      - fast_hot_low_supply
      - fast_cold_high_passives
      - Limit
    * - freq_error_pct (lock)
-     - 2.27e-8
-     - 6.07e-7
-     - 1.17e-4
-     - 2.34e-5
+     - 5.04e-12
+     - 1.39e-10
+     - 0.000119
+     - 5.49e-05
      - at most 0.1
    * - lock_time_ns
-     - 1680
+     - 1660
      - 1520
-     - 1900
+     - 1920
      - 1900
      - at most 3000
    * - ripple_mv
-     - 0.360
-     - 0.210
-     - 0.155
-     - 0.138
+     - 0.301
+     - 0.158
+     - 0.145
+     - 0.124
      - at most 5
    * - vctrl_v (locked)
      - 0.965
@@ -82,22 +92,22 @@ The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground, wit
      - 0.956
      -
    * - power_mw
-     - 0.799
-     - 1.100
-     - 0.866
-     - 1.317
+     - 0.816
+     - 1.126
+     - 0.883
+     - 1.342
      -
    * - phase_offset_ps, ref to fb
-     - -28.1
-     - 0.84
-     - -3.46
-     - 1.84
+     - -3.94
+     - -4.00
+     - -1.20
+     - -4.20
      -
    * - phase_drift_ps, last 20 cycles
-     - 0.0001
-     - 0.016
-     - 0.49
-     - 0.10
+     - 2e-08
+     - 4.9e-07
+     - 0.46
+     - 0.22
      -
    * - duty_pct of out
      - 48.2
@@ -106,95 +116,11 @@ The loop testbench of signoff/pirl.toml, from power-up with vctrl at ground, wit
      - 48.2
      -
    * - spur_dbc at 50 MHz
-     - -60.0
+     - -64.0
+     - -70.7
+     - -75.6
      - -67.8
-     - -74.4
-     - -68.4
      -
-
-The largest filter with the lowest loop gain (fast_hot_low_supply and fast_cold_high_passives)
-locks last, in 1900 ns. With twelve C1 units the same crossings took 2200 and 2180 ns and were
-still moving by 5 to 6 ps over the last 20 reference cycles (make crossings on commit 51ef4d6).
-The smallest filter (slow_cold_low_passives) has the largest ripple and spur.
-
-Blocks
-------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench and figure
-     - slow_cold_low_passives
-     - slow_cold_high_supply
-     - fast_hot_low_supply
-     - fast_cold_high_passives
-     - Limit
-   * - tuning f_0v3_mhz
-     - 196.4
-     - 263.4
-     - 192.0
-     - 218.5
-     - at most 340
-   * - tuning f_1v5_mhz
-     - 630.1
-     - 794.6
-     - 686.2
-     - 789.5
-     - at least 460
-   * - tuning f_max_mhz, vctrl at vdd
-     - 660.6
-     - 991.9
-     - 734.9
-     - 1125.2
-     -
-   * - cpamp phase_margin_deg
-     - 75.6
-     - 75.7
-     - 84.0
-     - 83.7
-     - at least 60
-   * - deadzone reversals
-     - 0
-     - 0
-     - 0
-     - 0
-     - at most 0
-   * - deadzone slope_ratio
-     - 1.135
-     - 1.140
-     - 1.149
-     - 1.171
-     - at least 0.5
-   * - deadzone wrong_sign
-     - 0
-     - 0
-     - 0
-     - 0
-     - at most 0
-   * - deadzone reset_delay_ps
-     - 257.7
-     - 171.3
-     - 186.0
-     - 130.3
-     -
-   * - deadzone zero_crossing_ps
-     - -4.29
-     - 4.64
-     - 4.56
-     - 4.72
-     -
-   * - pump_range mismatch_pct, 0.4 V to vdd - 0.37 V
-     - 0.723
-     - 0.513
-     - 0.432
-     - 0.204
-     -
-   * - divider_count cycles per fb period (min and max)
-     - 8 and 8
-     - 8 and 8
-     - 8 and 8
-     - 8 and 8
-     - exactly 8
 
 The pump's currents are judged from 0.4 V to 0.37 V below the supply (1.25 V at 1.62 V, 1.61 V
 at 1.98 V), which holds every crossing's locked vctrl. divider_count drives the synthesised
@@ -209,7 +135,8 @@ prove that the divider counts the ring's fastest clock. The ring's shortest peri
 vdd, is therefore set beside the divider's longest path in the kit's Liberty. The path is the
 correction path into the first flop (clock to Q of stage 1, clkinv_1, a21oi_1, setup of stage 0)
 of the netlist that Yosys maps, timed by OpenSTA with an ideal clock of 0.1 ns slew and a 5%
-derate (scripts/divider_path.tcl). The routed divider, with its clock tree and wires, is timed
+derate (scripts/divider_path.tcl); in ss_n40C_1v76 the longest path starts instead at the
+dfrtp_2 that drives fb (_7_/Q to _4_/D in build/divider_path.log). The routed divider, with its clock tree and wires, is timed
 by the flow testbench (see the datasheet).
 
 .. list-table::
@@ -237,8 +164,8 @@ by the flow testbench (see the datasheet).
      - 991.9 MHz
      - 1.008 ns
      - ss_n40C_1v76
-     - 0.957 ns
-     - 5%
+     - 0.965 ns
+     - 4%
    * - tt (tt, 1.8 V, 25 C)
      - 854.7 MHz
      - 1.170 ns

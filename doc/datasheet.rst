@@ -12,10 +12,20 @@ times and are steered either to the control node or to a dump node that a unity-
 holds at the control voltage, so the current sources see the same drain voltage in both states
 and no charge is shared when the switches move.
 
+The static input bw selects one of two loop bandwidths, one for each of the sensor's frame rates.
+With bw at 0 the loop is the wide one above. With bw at 1 the pump's source and sink, each split
+into a branch of one mirror unit and a branch of two, steer the one-unit branch alone, while the
+two-unit branch sends both its currents to the dump node, so Icp is 10 uA. A 4.3 kOhm segment
+between C1's bottom plates and vss, which an NMOS shorts in the wide setting, raises R to
+12.8 kOhm. The crossover falls to about half and the phase margin rises. No mirror, cascode or the
+buffer changes its operating point between the settings, and bw may change while the loop is
+locked.
+
 The pump, filter and oscillator are drawn in Magic from the kit's device generators. The
 detector and the output buffer are hand-written transistor netlists, and the divider is
 SystemVerilog mapped to the kit's cells. A real-number SystemVerilog model of the whole loop
-(model/pirl.sv) runs in Verilator on block figures that ngspice measures at each corner.
+(model/pirl.sv) runs in Verilator on block figures that ngspice measures at each corner, with bw
+as a timed input.
 
 Ports
 -----
@@ -39,6 +49,10 @@ Ports
      - input
      - 10 uA
      - bias current sunk into the pump's NMOS mirror diode
+   * - bw
+     - input
+     - CMOS, static
+     - loop bandwidth: 0 wide, 1 narrow; may change while the loop is locked
    * - out
      - output
      - CMOS
@@ -69,6 +83,8 @@ Operating conditions
    * - divider reset
      - rst_n low until the supply has settled (80 ns after the start of a 50 ns ramp in the
        testbenches)
+   * - bw
+     - held at 0 or 1; a change takes effect at once and the loop stays locked through it
 
 The three corners of the specification are tt (typical models, 1.8 V, 25 C), ss_cold (slow
 models, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (fast models, 1.98 V, 85 C,
@@ -78,14 +94,122 @@ resistors and capacitors low). The other combinations of the ranges (the crossin
 Performance
 -----------
 
-Every figure below comes from one of two runs on commit 1b7905a on 2026-12-23. "ext" is the CI
-run (`.ci/run` on a clean clone with an empty HOME, SIGNOFF PASS), in which cp, lf and vco are
-their extracted layouts with capacitance, and pfd, outbuf and the divider are schematics. "model"
-is the real-number model of that CI run, run on the block figures that the model testbench
-measured at the same corner on the same netlists. "sch" is `signoff sim signoff/pirl.toml loop
-tuning pump pump_mc deadzone cpamp pnoise model --schematic`, run beside CI at low priority, in
-which every block is its hand-written schematic and cp, lf and vco carry no wire load. A blank
-cell is a corner that the row does not hold.
+Every figure below names its run. "ext" is the CI run of commit 1dee479 on 2026-12-24 (`.ci/run`
+on a clean clone with an empty HOME, SIGNOFF PASS for every configuration), in which cp, lf and
+vco are their extracted layouts with capacitance, and pfd, outbuf and the divider are schematics.
+"model" is the real-number model of that CI run, on the block figures that the model testbench
+measured at the same corner on the same netlists. "sch" is `signoff sim signoff/pirl.toml mode
+loop tuning pump pump_mc deadzone cpamp pnoise model --schematic -j 5` on commit 23df83d, whose
+circuits and testbenches are those of 1dee479, in which every block is its hand-written schematic
+and cp, lf and vco carry no wire load. "records" is `make records JOBS=3` on commit 23df83d, on
+the same netlists as ext ("Records"). A blank cell is a corner that the row does not hold.
+
+The rows that hold in both settings, side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows (wide, narrow)
+     - Figure
+     - Limit
+     - tt wide
+     - tt narrow
+     - ss_cold wide
+     - ss_cold narrow
+     - ff_hot wide
+     - ff_hot narrow
+   * - mode_change
+     - mode.freq_error_pct (%), the largest error of a 20-cycle window from the first switch
+     - at most 0.1
+     - ext 0.0142 over both switches
+     -
+     - ext 0.0091 over both switches
+     -
+     - ext 0.0157 over both switches
+     -
+   * - ripple, ripple_narrow
+     - loop.ripple_mv, mode.ripple_narrow_mv (mV)
+     - at most 5
+     - ext 0.183
+     - ext 0.173
+     - ext 0.278
+     - ext 0.179
+     - ext 0.130
+     - ext 0.199
+   * - pump_mismatch, pump_mismatch_narrow
+     - pump.mismatch_pct, mismatch_narrow_pct (%), 0.4 to 1.4 V
+     - at most 5 at tt
+     - ext 0.461, sch 0.634
+     - ext 0.465, sch 0.434
+     -
+     -
+     -
+     -
+   * - pump_mismatch_mc, pump_mismatch_mc_narrow
+     - pump_mc.mismatch_pct, mismatch_narrow_pct (%), mean plus three sigma of 30 samples
+     - at most 10
+     - ext 4.47, sch 3.45
+     - ext 4.67, sch 4.36
+     -
+     -
+     -
+     -
+   * - deadzone_monotonic, deadzone_monotonic_narrow
+     - deadzone.reversals, reversals_narrow
+     - at most 0
+     - ext 0
+     - ext 0
+     - ext 0
+     - ext 0
+     - ext 0
+     - ext 0
+   * - deadzone_slope, deadzone_slope_narrow
+     - deadzone.slope_ratio, slope_ratio_narrow
+     - at least 0.5
+     - ext 1.337
+     - ext 1.282
+     - ext 1.506
+     - ext 1.498
+     - ext 1.293
+     - ext 1.242
+   * - deadzone_sign, deadzone_sign_narrow
+     - deadzone.wrong_sign, wrong_sign_narrow
+     - at most 0
+     - ext 0
+     - ext 0
+     - ext 0
+     - ext 0
+     - ext 0
+     - ext 0
+   * - loop_stability, loop_stability_narrow
+     - model.phase_margin_deg, phase_margin_narrow_deg (deg)
+     - at least 45
+     - model 52.3
+     - model 56.8
+     - model 53.7
+     - model 57.2
+     - model 50.4
+     - model 53.5
+   * - bandwidth_ratio
+     - model.crossover_ratio, of the crossovers below
+     - at most 0.6
+     - model 0.512
+     -
+     - model 0.513
+     -
+     - model 0.516
+     -
+   * - model_lock_time_tt, model_lock_time_slow, model_lock_time_narrow
+     - model.lock_time_ns, lock_time_narrow_ns (ns), from power-up
+     - at most 3000 at tt and ss_cold (wide), at most 6000 (narrow)
+     - model 1700
+     - model 3420
+     - model 1860
+     - model 4100
+     - model 1440 (no row)
+     - model 3220
+
+The rows of the wide loop and of the blocks:
 
 .. list-table::
    :header-rows: 1
@@ -99,107 +223,58 @@ cell is a corner that the row does not hold.
    * - lock_typical, lock
      - loop.freq_error_pct (%)
      - at most 0.1 (lock_typical at tt)
-     - sch 1.55e-7, ext 1.12e-6
-     - sch 2.11e-4, ext 6.50e-6
-     - sch 2.28e-6, ext 7.28e-9
+     - ext 8.86e-07
+     - ext 5.29e-06
+     - ext 1.87e-08
    * - lock_time_tt, lock_time_slow
      - loop.lock_time_ns (ns)
      - at most 3000 at tt and ss_cold
-     - sch 1600, ext 1680, model 1700
-     - sch 2040, ext 1840, model 1900
-     - sch 1360, ext 1420, model 1420
+     - ext 1700, model 1700
+     - ext 1840, model 1860
+     - ext 1440, model 1440
    * - tuning_low
      - tuning.f_0v3_mhz (MHz)
      - at most 340 (stretch 300)
-     - sch 271.0, ext 224.7
-     - sch 199.4, ext 155.1
-     - sch 305.8, ext 258.9
+     - ext 224.7
+     - ext 155.1
+     - ext 258.9
    * - tuning_high
      - tuning.f_1v5_mhz (MHz)
      - at least 460 (stretch 500)
-     - sch 907.4, ext 728.7
-     - sch 676.9, ext 541.8
-     - sch 1082.0, ext 871.6
-   * - pump_mismatch
-     - pump.mismatch_pct (%)
-     - at most 5, 0.4 to 1.4 V
-     - sch 0.790, ext 0.324
-     - 
-     - 
-   * - pump_mismatch_mc
-     - pump_mc.mismatch_pct (%)
-     - at most 10, mean plus three sigma of 30 samples
-     - sch 3.69, ext 3.14
-     - 
-     - 
-   * - deadzone_monotonic
-     - deadzone.reversals
-     - at most 0
-     - sch 0, ext 0
-     - sch 0, ext 0
-     - sch 0, ext 0
-   * - deadzone_slope
-     - deadzone.slope_ratio
-     - at least 0.5
-     - sch 1.116, ext 1.176
-     - sch 1.102, ext 1.138
-     - sch 1.111, ext 1.141
-   * - deadzone_sign
-     - deadzone.wrong_sign
-     - at most 0
-     - sch 0, ext 0
-     - sch 0, ext 0
-     - sch 0, ext 0
-   * - ripple
-     - loop.ripple_mv (mV)
-     - at most 5
-     - sch 0.189, ext 0.195
-     - sch 0.311, ext 0.270
-     - sch 0.180, ext 0.162
+     - ext 728.7
+     - ext 541.8
+     - ext 871.6
    * - phase_noise (estimate)
      - pnoise.l_1mhz_dbc (dBc/Hz)
      - at most -90 at tt
-     - sch -98.45, ext -99.56
-     - 
-     - 
+     - ext -99.56
+     -
+     -
    * - power
-     - loop.power_mw (mW)
+     - loop.power_mw (mW), wide
      - at most 2 at tt
-     - sch 0.837, ext 0.965
-     - sch 0.687, ext 0.809
-     - sch 1.392, ext 1.508
+     - ext 0.986
+     - ext 0.825 (no row)
+     - ext 1.536 (no row)
    * - pump_buffer_stability
-     - cpamp.phase_margin_deg (deg)
+     - cpamp.phase_margin_deg (deg), five steering states in both settings
      - at least 60
-     - sch 77.9, ext 79.6
-     - sch 81.5, ext 80.9
-     - sch 72.7, ext 74.6
-   * - loop_stability
-     - model.phase_margin_deg (deg)
-     - at least 45
-     - model 52.4
-     - model 53.8
-     - model 50.4
-   * - model_lock_time_tt, model_lock_time_slow
-     - model.lock_time_ns (ns)
-     - at most 3000 at tt and ss_cold
-     - model 1700
-     - model 1900
-     - model 1420
+     - ext 78.5
+     - ext 79.9
+     - ext 73.3
    * - jitter_stretch (estimate)
-     - model.jitter_ps (ps)
+     - model.jitter_ps (ps), wide
      - stretch: at most 10
-     - model 4.01
-     - model 4.16
+     - model 3.97
+     - model 4.13
      - model 2.92
 
-The stretch rows of the VCO's range (at most 300 MHz at 0.3 V and at least 500 MHz at 1.5 V at
-every corner) are met on the extracted core (258.9 MHz at ff_hot, 541.8 MHz at ss_cold). On the
-schematic, f(0.3 V) is 305.8 MHz at ff_hot and misses the 300 MHz stretch bound, because the
-schematic of the drawn ring has no wire load. The model on the schematic's block figures gave a
-lock of 1560 and 1780 ns and phase margins of 50.4 and 49.8 degrees at tt and ss_cold. At ff_hot
-the model testbench refused the schematic, whose lock at 0.734 V lies below the fine steps of
-its tuning sweep (0.7 to 1.2 V). This is listed in "Design failures".
+On the schematic (sch), every row of both settings is met at every corner, and the model
+testbench ran at ff_hot, where the schematic locks at 0.734 V: its fine tuning steps now follow the
+coarse lock. The stretch row range_low_stretch is missed on the schematic (305.8 MHz at 0.3 V at
+ff_hot against 300) and met on the extracted core (258.9 MHz). The schematic's net charge crosses
+zero 10.5 to 15.5 ps after zero offset, because the detector's drive was balanced on the extracted
+pump (design failures, "Detector balance on the extracted pump").
 
 The model's lock time is held to the transistors' by two goals of the CI run:
 
@@ -209,11 +284,11 @@ The model's lock time is held to the transistors' by two goals of the CI run:
    * - Goal
      - Value
      - Limit
-   * - model_agreement_tt_pct, abs(1700 / 1680 - 1) times 100
-     - 1.19
+   * - model_agreement_tt_pct, abs(model / loop - 1) times 100 of lock_time_ns at tt
+     - 0.00 (1700 ns in both)
      - at most 15
-   * - model_agreement_slow_pct, abs(1900 / 1840 - 1) times 100
-     - 3.26
+   * - model_agreement_slow_pct, the same at ss_cold
+     - 1.09 (1860 ns against 1840 ns)
      - at most 15
 
 The divider's rows, from the CI run. The self-checking bench and the reset test run in Icarus,
@@ -247,6 +322,7 @@ and the flow is the kit's stock OpenROAD flow for sky130hd on rtl/div8.sv:
      - 0
      - at most 0
 
+
 Other figures of the CI run, which no row holds:
 
 .. list-table::
@@ -260,54 +336,60 @@ Other figures of the CI run, which no row holds:
      - 0.938
      - 1.074
      - 0.846
-   * - Kvco at lock, model testbench (MHz/V)
-     - 754
-     - 555
-     - 811
-   * - crossover, model testbench (MHz)
-     - 3.75
-     - 3.01
-     - 3.68
-   * - R, C1 and C2 of the extracted filter (kOhm, pF, pF)
-     - 8.52, 18.54, 0.65
-     - 9.43, 20.70, 0.73
-     - 7.57, 16.49, 0.57
-   * - pump and ring capacitance on vctrl, model testbench (fF)
-     - 180
-     - 335
-     - 188
-   * - Iup and Idn at lock, deadzone testbench (uA)
-     - 29.98, 30.01
-     - 29.77, 29.99
-     - 30.07, 30.03
+   * - crossover wide and narrow, model testbench (MHz)
+     - 3.78, 1.94
+     - 3.04, 1.56
+     - 3.71, 1.92
+   * - Iup and Idn at lock, wide, deadzone testbench (uA)
+     - 30.05, 30.01
+     - 29.83, 29.99
+     - 30.17, 30.03
+   * - Iup and Idn at lock, narrow, deadzone testbench (uA)
+     - 10.016, 10.003
+     - 9.943, 9.996
+     - 10.056, 10.011
    * - reset delay and skew, deadzone testbench (ps)
-     - 177.4, -8.2
-     - 257.7, 6.8
-     - 137.4, -13.0
-   * - zero crossing of the net charge (ps)
-     - 5.43
-     - -1.04
-     - 7.19
+     - 173.9, -6.4
+     - 242.0, 20.2
+     - 135.0, -11.3
+   * - zero crossing of the net charge, wide and narrow (ps)
+     - -0.55, -9.31
+     - -1.63, 0.18
+     - -0.56, -9.85
+   * - phase offset, ref to fb, loop testbench at lock (ps)
+     - -1.13
+     - -1.66
+     - 2.77
+   * - phase offset, ref to fb, mode testbench: wide before the first switch, narrow, wide after
+       the second (ps)
+     - 0.8, -18.6, -1.0
+     - 3.4, -8.1, -1.6
+     - 2.6, -15.5, 2.8
+   * - peak excursion of vctrl, averaged over each VCO period, at the switch to narrow and back
+       (mV)
+     - -1.86, 1.12
+     - -1.60, 2.04
+     - -2.16, -0.46
+   * - largest 20-cycle error after the first switch in the model's own mode run (%)
+     - 0.0061
+     - 0.0064
+     - 0.0038
    * - ring maximum at vctrl = vdd (MHz)
      - 854.7
      - 571.5
      - 1103.2
-   * - phase offset, ref to fb, at lock (ps)
-     - -0.27
-     - -24.8
-     - 7.19
-   * - 50 MHz spur on out's edge timing (dBc)
+   * - 50 MHz spur on out's edge timing, wide (dBc)
+     - -69.8
      - -70.0
-     - -63.6
-     - -68.7
+     - -70.2
    * - duty cycle of out (%)
      - 49.2
      - 49.4
      - 48.4
 
-The pump_mc row reads the folded mismatch (the absolute difference over the mean). Its signed
-value over the 30 samples has a mean of -0.25% and a standard deviation of 1.23% on the extracted
-pump. The core's area is 0.0179 mm2 (cp 3039 um2, lf 13812 um2, vco 1019 um2).
+Under mismatch (pump_mc, 30 samples at tt, each at its own locked vctrl of 0.9269 to 0.9449 V,
+extracted core), the signed mismatch has mean -0.24% and sigma 1.63% in the wide setting and mean
+-0.08% and sigma 1.81% in the narrow one.
 
 Headroom
 --------
@@ -316,59 +398,93 @@ The supply sets the window in which the control voltage may lock. At 1.62 V the 
 source, its cascode and the up switch need about 0.37 V between vctrl and vdd, so vctrl must stay
 below 1.25 V at ss_cold. The NMOS sink needs about 0.3 V above ground. The dump-node buffer's
 NMOS pair is biased in weak inversion, and its input range ends near 0.7 V at ss_cold. The lock
-must therefore fall between about 0.7 and 1.25 V at the slow corner. The ring locks at 0.938 V at
-tt, 1.074 V at ss_cold and 0.846 V at ff_hot (0.92 to 0.97 V at the crossings), which leaves
-0.18 V to the pump's ceiling at ss_cold. There the pump's currents at lock are 29.77 and 29.99 uA
-(deadzone testbench), and at the 1.62 V crossings they stay within 0.72% of each other from 0.4 V
-up to that ceiling ("Crossings").
+must therefore fall between about 0.7 and 1.25 V at the slow corner. The ring locks at
+0.938 V at tt, 1.074 V at ss_cold and 0.846 V at ff_hot, which leaves about 0.18 V to the pump's
+ceiling at ss_cold. The narrow setting moves none of this, because the two-unit branch keeps its
+mirror, cascode and switch node at the same voltages while it sends its currents to the dump node,
+and the locked vctrl differs between the settings by 0.1 mV or less (mode testbench).
 
 The tuning range follows from where the lock has to sit. The inverters' own delay does not tune
 and grows at the slow corner, so the transmission gates set about two thirds of the period at
-tt, and Kvco at lock is 754 MHz/V at tt, 555 at ss_cold and 811 at ff_hot. Below about 0.55 V
-the gates' NMOS half is off and the ring runs at the floor that its 35 kOhm weak paths set (225,
-155 and 259 MHz at 0.3 V), so the divider and the detector run from power-up. Above the lock a
-1.5 kOhm resistor in series with each gate flattens the curve, so that the ring's maximum at
-vctrl = vdd (571.5 MHz at ss_cold, a period of 1.750 ns) stays above the divider's derated path
-of 1.337 ns in ss_n40C_1v60, while the ring still reaches 541.8 MHz at 1.5 V against the 460 MHz
-row. At ss_cold the lock sits just past the peak of Kvco (about 710 MHz/V near 0.93 V), on the
-part of the curve that the series resistors flatten ("Records", tuning linearity).
+tt. Below about 0.55 V the gates' NMOS half is off and the ring runs at the floor that its
+35 kOhm weak paths set (225, 155 and 259 MHz at 0.3 V), so the divider and the detector run from
+power-up. Above the lock a 1.5 kOhm resistor in series with each gate flattens the curve, so that
+the ring's maximum at vctrl = vdd (571.5 MHz at ss_cold) stays below what the divider's derated path
+of 1.337 ns in ss_n40C_1v60 allows, while the ring still reaches 541.8 MHz at 1.5 V against the
+460 MHz row.
 
 The reset delay sets how long both pump currents flow together at zero phase error. It must be
 long enough that both switches turn fully on before the reset ends, or a dead zone opens. The
-net charge's slope within 10 ps of zero is 1.14 to 1.18 times its slope at 100 ps at the three
-corners, so there is none. It must also be short enough that the charge of the current mismatch
-and of the up and dn skew stays small against the detector's gain. (abs(Iup - Idn) times the
-delay + skew times Icp) is budgeted at 12 ps times Icp, and the net charge crosses zero within
-7.2 ps of zero offset at every corner and within 4.7 ps at the crossings. The reset chain's
-delay grows by 1.45 times from tt to ss_cold (177.4 to 257.7 ps), so its tt value was held
-between 150 and 200 ps to keep ss_cold under 300 ps. The ripple that the reset pulses leave on
-vctrl, averaged over each VCO period, is 0.16 to 0.27 mV at lock against the 5 mV row, and the
-50 MHz spur on out's edge timing is -63.6 to -70.0 dBc.
+net charge's slope within 10 ps of zero is 1.29 to 1.51 times its slope at 100 ps in the wide setting
+and 1.24 to 1.50 in the narrow one, so there is none. It must also be short enough that the charge of the
+current mismatch and of the up and dn skew stays small against the detector's gain. The reset
+chain's delay grows from 173.9 ps at tt to 242.0 ps at ss_cold, under 300 ps, and the net charge crosses zero
+within 1.7 ps of zero offset in the wide setting and within 9.9 ps in the narrow one, where the same
+charge of the switches weighs three times as much against a third of the current.
+
+The detector balances the pump at its own thresholds, not at the mid-supply crossings of its
+inputs, so its balance point moves with the shape of the fb edge. fb comes from the divider's
+last flop, a dfrtp_2: with the kit's dfrtp_1 there, whose output at ss_cold rises in 101 ps from
+20 to 80% with a slow tail, the loop settled with fb 24.8 ps ahead of ref at ss_cold in the
+drawn-core landing, against a zero crossing of -1.04 ps in a deadzone testbench that drove fb
+from a 100 ps source. The deadzone testbench now drives fb from the divider's own flop with its
+a21oi load, and the loop's phase offset at lock (-1.66 ps at ss_cold) matches the testbench's zero
+crossing (-1.63 ps). The ripple that the reset pulses leave on vctrl, averaged over each VCO
+period, is 0.13 to 0.28 mV at lock in the wide setting and 0.17 to 0.18 mV in the narrow one, against the
+5 mV rows.
+
+The second setting
+------------------
+
+In the narrow setting the pump delivers a third of its current and the filter's resistance is 1.5
+times larger, so the crossover falls to 0.51 of the wide one and the filter's zero moves down with it.
+The phase margin with the sampling delay rises from 50.4 to 53.7 degrees (wide) to 53.5 to 57.2
+degrees (narrow). C1 and C2 stay, because a narrower loop by a larger C1 would double the core.
+From power-up the narrow loop slews three times more slowly and locks in 3220 to 4100 ns in the
+model, against 6 us. On the extracted core at tt, the transistors' narrow loop locks from power-up
+in 3400 ns, against 3420 ns for the model ("Records", make records on 23df83d).
+
+The filter's switch is an NMOS from C1's bottom plates to vss, with bwb on its gate. Its gate sees
+the whole supply at every corner, it needs no well, and the charge it injects when it opens drains
+to vss through the segment. The narrow R is read from the filter's impedance between 10 kHz and
+25 MHz, where the segment's node capacitance does not yet short it. At a change of setting vctrl
+moves by at most 2.2 mV (averaged over each VCO period), and no 20-cycle window after the first
+switch is more than 0.016% from 400 MHz at any corner.
+
+The narrow loop passes more of the ring's noise and less of the reference's. The model's jitter
+from 10 kHz to 25 MHz, which rests on the .noise estimate of the ring, is 3.93, 4.06 and 2.86 ps rms in the wide setting and 5.67, 5.78 and 4.16 ps
+rms in the narrow one at tt, ss_cold and ff_hot (mean of 20 seeds, "Records").
 
 Plots
 -----
 
-Every plot below is drawn by scripts/figures.py from the run named in its title, the CI run
-of commit 1b7905a, except the core's picture, which scripts/layout_png.py draws from the GDS of
-`make layout` at that commit.
+Every plot below is drawn by scripts/figures.py from the CI run of commit 1dee479 named in its
+title, except the core's picture, which scripts/layout_png.py draws from the GDS of `make layout`
+at commit 23df83d, whose layout scripts are those of 1dee479.
 
 The tuning curves of the loaded ring at the three corners, from the model testbench's sweep
-(100 mV steps, 20 mV from 0.7 to 1.2 V), with the tuning rows' bounds:
+(100 mV steps, and 20 mV steps around each corner's lock), with the tuning rows' bounds:
 
 .. image:: figures/tuning.png
 
-The control voltage from power-up with vctrl at ground, averaged over each reference period, from
-the loop testbench on the extracted core (solid) and from the model run on that corner's block
-figures (dashed):
+The control voltage from power-up with vctrl at ground in the wide setting, averaged over each
+reference period, from the loop testbench on the extracted core (solid) and from the model run on
+that corner's block figures (dashed):
 
 .. image:: figures/lock.png
 
 The net charge into vctrl per reference cycle against the phase offset, at each corner's locked
-vctrl (deadzone testbench):
+vctrl, in both settings (deadzone testbench):
 
 .. image:: figures/deadzone.png
 
-The drawn core, cp, lf and vco side by side (0.0179 mm2):
+The closed-loop transfer from the reference's phase to out's phase, over the divide ratio, in both
+settings, from the linear loop (pirl/loop.py) on each corner's block figures of the model
+testbench:
+
+.. image:: figures/transfer.png
+
+The drawn core, cp, lf and vco side by side (0.0187 mm2):
 
 .. image:: figures/core_layout.png
 
@@ -383,9 +499,11 @@ phase. The jitter rows and "Records" rest on that estimate, and the model has no
 Not run in CI, or not run at all:
 
 - The loop under mismatch. Mismatch is run on the pump alone (pump_mc, 30 samples at tt).
+- The narrow loop from power-up on transistors. CI runs the mode testbench, which starts locked
+  from a precharged filter; the transistors' narrow lock from power-up is in "Records" at tt.
 - pfd and outbuf are schematics with estimated wire loads, and the divider is the kit's cell
   netlists without junction areas or wire loads. Only cp, lf and vco are drawn and extracted, with
-  capacitance only (no resistance).
+  capacitance only (no resistance), and the wiring between the blocks is not drawn.
 - The crossings of the specified ranges run outside CI (`make crossings`, "Crossings").
 - The model's seeds, tuning linearity and long spectrum run outside CI (`make records`,
   "Records").

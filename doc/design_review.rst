@@ -241,7 +241,7 @@ datasheet as built).
        The command testbenches find the locked vctrl by false position in 7 or 8 probes of the
        ring instead of 12 halvings, and solve the pump's currents at lock as DC operating points
        instead of an 800 ns transient (the same currents to five digits, the same pump_mc figures
-       to four). Not met: CI still takes CI_WALL, for two causes that lie in signoff's scheduling,
+       to four). Not met: CI still takes 47 min 46 s (51 min 40 s before these two changes), for two causes that lie in signoff's scheduling,
        which the project does not change. signoff starts the runs in the order of the
        specification's rows, so the mode testbench's three runs of about 16 minutes, whose rows
        come last, start only once the block testbenches have taken their cores; and its faults
@@ -277,14 +277,15 @@ datasheet as built).
 Run times
 ---------
 
-Measured in one run: `.ci/run` on a clean clone of commit 1b7905a on 2026-12-23 with an empty HOME,
-on this machine's 8 cores. signoff ran the benches side by side, each ngspice run on one thread
-(``set num_threads=1``). A run's time is read from signoff's files for that corner, from the write
-of its deck (run.sp) or command (command.log.cmd) to the last write of its log, and includes the
-time it shared the cores with the other benches. cp, lf and vco are their extracted layouts
-(capacitance only) in every run of signoff/pirl.toml, so these are the extracted-core times that
-R3 was about. A schematic run of the same commit ran beside this one at low priority (nice 19),
-so that it took cores only when CI left them idle.
+Measured in one run: `.ci/run` on a clean clone of commit 1dee479 on 2026-12-24 with an empty HOME,
+on this machine's 8 cores. `make check` ran signoff on signoff/pirl.toml, pump.toml and vco.toml
+side by side, and signoff ran the benches side by side, each ngspice run on one thread (``set
+num_threads=1``). A run's time is read from signoff's files for that corner, from the write of
+its first file to the last write of its log, and includes the time it shared the cores with the
+other benches. cp, lf and vco are their extracted layouts (capacitance only) in every run of
+signoff/pirl.toml. A schematic run of commit 23df83d, whose circuits and testbenches are those of
+1dee479, started at nice 19 with 5 cores 18 minutes before CI ended, during the faults check, when
+CI held two or three cores; nothing else ran beside CI.
 
 .. list-table::
    :header-rows: 1
@@ -292,37 +293,49 @@ so that it took cores only when CI left them idle.
    * - Run
      - Netlist
      - Time
-   * - loop testbench at tt (3.01 us from power-up)
+   * - loop testbench at tt, ss_cold and ff_hot (3.01 us from power-up)
      - extracted core
-     - 855 s (14 min 15 s), under R3's 30 minutes and signoff's time-out of 60 minutes
-   * - loop testbench at ss_cold
+     - 1185 s, 1165 s and 1127 s, from the start, each on one core beside seven other runs
+   * - mode testbench at tt, ss_cold and ff_hot (search for the locked vctrl, then 2.51 us)
      - extracted core
-     - 804 s (13 min 24 s)
-   * - loop testbench at ff_hot
+     - 953 s, 915 s and 935 s, started at 803 to 834 s, once every testbench of an earlier row had
+       taken its core, under its own minutes of 50
+   * - pump_mc, 30 samples (search for each sample's locked vctrl, then the pump's currents)
      - extracted core
-     - 824 s (13 min 44 s)
-   * - model testbench at tt, ss_cold and ff_hot (block sweeps in ngspice, then the model to
-       205 us)
+     - 62 to 77 s each, 480 s from the first start to the last end
+   * - deadzone testbench at tt, ss_cold and ff_hot (search, then 35 runs of 36 ns)
      - extracted core
-     - 376 s, 346 s and 376 s
+     - 386 s, 355 s and 385 s
+   * - model testbench at tt, ss_cold and ff_hot (block sweeps in ngspice in both settings, then
+       the model's runs)
+     - extracted core
+     - 231 s, 199 s and 229 s
    * - divider and flow testbenches
      - RTL, gates, routed layout
-     - 2 s and 61 s
+     - 1 s and 59 s
    * - spec check of ``signoff run signoff/pirl.toml`` (every bench at its corners, 30 mismatch
        samples of pump_mc)
      - extracted core
-     - 1188 s, as signoff reported it
-   * - faults check of signoff/pirl.toml (two measurement-code slips, the model slip that its test
-       catches, the divider fault, the PFD fault, which reruns deadzone_sign at three corners, and
-       the filter fault, which reruns the model testbench at three corners)
+     - 1770 s, as signoff reported it (1970 s in the CI run of a5dd98f, before the faster search
+       and the DC pump currents)
+   * - faults check of signoff/pirl.toml (seven faults side by side, one core each)
      - extracted core
-     - 1000 s, as signoff reported it
-   * - signoff/pump.toml and signoff/vco.toml (extraction, LVS, both DRC decks, their benches,
-       the layout fault)
+     - 1071 s, as signoff reported it: the PFD fault's three deadzone runs one after another
+       (1070 s), the filter fault's lf rebuild and three model runs (627 s), the mode-logic
+       fault's cp rebuild and pump run (74 s), the others 3 to 15 s
+   * - signoff/pirl.toml, signoff/pump.toml and signoff/vco.toml, each as a whole (`make check`'s
+       build/check/NAME.time)
      - extracted
-     - 36 s and 18 s, the sums of the check times that signoff reported
+     - 2841 s, 103 s and 13 s, side by side
    * - whole CI (``.ci/run``: packages, divider synthesis, layout, model build, pytest, three
-       signoff runs, pending list)
+       signoff runs side by side, pending list)
      - extracted core
-     - 37 min 18 s wall time (``/usr/bin/time``), against R6's 55 minutes and over the aim of 30
-       minutes
+     - 47 min 46 s wall time (``/usr/bin/time``), against R6's 55 minutes and over the aim of 30
+       minutes (L1)
+
+The spec check's runs add up to 176 core-minutes (the times above), of which the loop's and the
+mode testbench's runs are 105, so its floor on 8 cores is near 22 minutes. It took 29.5 minutes
+because the mode testbench's rows come last in the specification and signoff starts runs in the
+order of the rows. The faults check adds 18 minutes because signoff gives each of the seven faults
+8 // 7 = 1 core, so the three deadzone runs of the PFD fault go one after another while the other
+cores idle.

@@ -345,6 +345,7 @@ CI over its aim with the mode testbench
    within a few uV of the ring's 400 MHz point where halving left up to 0.6 mV), and the
    currents are four DC operating points of the same netlist, equal to the transient's to five
    digits. A `signoff sim` of pump_mc and deadzone on the extracted core gave the same pump_mc
-   figures to four digits and deadzone figures within 0.01 ps and 0.0004 fC. The order of the
-   runs and the faults' cores are signoff's; the CI time that remains is in "Design review"
-   (L1).
+   figures to four digits and deadzone figures within 0.01 ps and 0.0004 fC. The CI run of
+   commit 1dee479 then took 47 min 46 s: pump_mc samples of 62 to 77 s, the mode testbench's runs
+   from 803 s, a spec check of 1770 s and a faults check of 1071 s. The order of the runs and the
+   faults' cores are signoff's; the CI time that remains is in "Design review" (L1).
