@@ -136,8 +136,8 @@ vdd, is therefore set beside the divider's longest path in the kit's Liberty. Th
 correction path into the first flop (clock to Q of stage 1, clkinv_1, a21oi_1, setup of stage 0)
 of the netlist that Yosys maps, timed by OpenSTA with an ideal clock of 0.1 ns slew and a 5%
 derate (scripts/divider_path.tcl); in ss_n40C_1v76 the longest path starts instead at the
-dfrtp_2 that drives fb (_7_/Q to _4_/D in build/divider_path.log). The routed divider, with its clock tree and wires, is timed
-by the flow testbench (see the datasheet).
+dfrtp_2 that drives fb (_7_/Q to _4_/D in build/divider_path.log). The routed divider, with its
+clock tree and wires, is timed by the flow testbench (see the datasheet).
 
 .. list-table::
    :header-rows: 1

@@ -273,8 +273,9 @@ On the schematic (sch), every row of both settings is met at every corner, and t
 testbench ran at ff_hot, where the schematic locks at 0.734 V: its fine tuning steps now follow the
 coarse lock. The stretch row range_low_stretch is missed on the schematic (305.8 MHz at 0.3 V at
 ff_hot against 300) and met on the extracted core (258.9 MHz). The schematic's net charge crosses
-zero 10.5 to 15.5 ps after zero offset, because the detector's drive was balanced on the extracted
-pump (design failures, "Detector balance on the extracted pump").
+zero 10.5 to 15.5 ps after zero offset: mp_dnd was sized against the extracted pump, whose wiring
+adds to the switches' charge, and the schematic has no wiring (design failures, "Detector balance
+on the extracted pump").
 
 The model's lock time is held to the transistors' by two goals of the CI run:
 

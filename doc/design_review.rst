@@ -241,7 +241,8 @@ datasheet as built).
        The command testbenches find the locked vctrl by false position in 7 or 8 probes of the
        ring instead of 12 halvings, and solve the pump's currents at lock as DC operating points
        instead of an 800 ns transient (the same currents to five digits, the same pump_mc figures
-       to four). Not met: CI still takes 47 min 46 s (51 min 40 s before these two changes), for two causes that lie in signoff's scheduling,
+       to four). Not met: CI still takes 47 min 46 s (51 min 40 s before these two changes), for
+       two causes that lie in signoff's scheduling,
        which the project does not change. signoff starts the runs in the order of the
        specification's rows, so the mode testbench's three runs of about 16 minutes, whose rows
        come last, start only once the block testbenches have taken their cores; and its faults
@@ -284,7 +285,7 @@ num_threads=1``). A run's time is read from signoff's files for that corner, fro
 its first file to the last write of its log, and includes the time it shared the cores with the
 other benches. cp, lf and vco are their extracted layouts (capacitance only) in every run of
 signoff/pirl.toml. A schematic run of commit 23df83d, whose circuits and testbenches are those of
-1dee479, started at nice 19 with 5 cores 18 minutes before CI ended, during the faults check, when
+1dee479, started at nice 19 with 5 cores 10 minutes before CI ended, during the faults check, when
 CI held two or three cores; nothing else ran beside CI.
 
 .. list-table::

@@ -108,7 +108,7 @@ ring, the divider) stands in the wide column alone; the loop testbench and its p
 | pnoise l_1mhz_dbc (an estimate from .noise) | phase_noise | dBc/Hz | -99.56 ext, -98.45 sch |  |  |  |  |  | at most -90 at tt |
 | divider failures, unknown_outputs | divider_bench, divider_reset |  | 0, 0 gates |  |  |  |  |  | at most 0 |
 | flow setup_slack_ns, hold_slack_ns, route_violations | divider_setup, divider_hold, divider_route | ns | 0.0744, 0.2026, 0 routed |  |  |  |  |  | at least 0, at least 0, at most 0 |
-| loop lock_time_ns in the narrow setting, from power-up (records) | none | ns | | 3400 records (transistors), 3420 records (model, mean of 20 seeds) | | | | | at tt |
+| loop_narrow lock_time_ns, from power-up at tt (records) | none | ns | | 3400 records (transistors), 3420 records (model, mean of 20 seeds) | | | | | |
 | model jitter_ps over 20 seeds (records, an estimate) | none | ps | 3.93 records | 5.67 records | 4.06 records | 5.78 records | 2.86 records | 4.16 records | |
 
 The model's lock times lie within 0.0% (tt) and 1.1% (ss_cold) of the transistors' on the
