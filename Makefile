@@ -1,22 +1,31 @@
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = cp lf vco
+DRAWN = pfd cp lf vco outbuf
 
-.PHONY: all div8 layout model test lock check crossings divider-path filter-values flow records
+.PHONY: all div8 layout macro model test lock check crossings divider-path filter-values flow records
 
 all: div8 layout model
 
-div8: build/div8.spice
+FLOW_FILES = $(addprefix scripts/flow/,config.mk div8.sdc pdn.tcl io.tcl pins.py)
+FLOW_RESULTS = build/flow/results/sky130hd/div8/base
+
+div8: build/div8.spice build/layout/div8.gds
 
 # abc hangs in a deep temporary directory, so yosys runs with TMPDIR=/tmp
-build/div8.spice: rtl/div8.sv scripts/div8.tcl scripts/div8_spice.py
+build/div8_synth.v: rtl/div8.sv scripts/div8.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/div8_yosys.log -c scripts/div8.tcl
-	python3 scripts/div8_spice.py build/div8.json $(KIT_CELLS) $@
 
-layout: $(DRAWN:%=build/layout/%.gds)
+# the openroad flow runs once, in build/flow, and its routed result is the divider's layout and netlist
+build/layout/div8.gds build/div8.v &: build/div8_synth.v $(FLOW_FILES) pirl/flow.py
+	python3 -m pirl.flow build
+
+build/div8.spice: build/div8.v scripts/div8_spice.py
+	python3 scripts/div8_spice.py build/div8.v $(FLOW_RESULTS)/6_final.def $(KIT_CELLS) $@
+
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/div8.gds build/layout/pirl.gds build/layout/pirl.v
 
 # each script draws its block in the working folder and writes NAME.gds there
 build/layout/%.gds: layout/%.tcl
@@ -24,6 +33,19 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+# the macro places every block's layout, so it follows them; its script also writes the LEF
+build/layout/pirl.gds build/layout/pirl.lef &: layout/pirl.tcl $(DRAWN:%=build/layout/%.gds) build/layout/div8.gds
+	$(MAKE) macro
+
+# the top cell alone, from the blocks' layouts as they stand, which its planted fault rebuilds
+macro:
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pirl.tcl </dev/null >pirl.log 2>&1
+	@test -s build/layout/pirl.gds -a -s build/layout/pirl.lef \
+	  || { echo "layout/pirl.tcl wrote no pirl.gds or pirl.lef (see build/layout/pirl.log)"; exit 1; }
+
+build/layout/pirl.v: build/layout/pirl.lef scripts/macro_stub.py
+	python3 scripts/macro_stub.py build/layout/pirl.lef $@
 
 model: build/model/pirl_model
 
@@ -61,11 +83,10 @@ records: div8 layout model
 	  status=$$?; cat build/records_narrow.log; [ $$status -eq 0 ] || exit $$status
 	python3 -m pirl.records build/records --narrow-loop build/records_narrow/spec/loop_narrow/tt --label "$(RECORDS_LABEL)"
 
-# outside ci: the divider's openroad flow alone, with its runs in build/flow
-flow:
-	mkdir -p build
-	signoff sim signoff/pirl.toml flow --out build/flow >build/flow.log 2>&1; \
-	  status=$$?; cat build/flow.log; exit $$status
+# outside ci: the build's routed divider timed again at both corners, with its runs in build/flow_timing
+flow: div8
+	signoff sim signoff/pirl.toml flow --out build/flow_timing >build/flow_timing.log 2>&1; \
+	  status=$$?; cat build/flow_timing.log; exit $$status
 
 divider-path: div8
 	sta -no_init -exit scripts/divider_path.tcl >build/divider_path.log 2>&1; \

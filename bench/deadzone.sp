@@ -7,17 +7,19 @@ iibias vdd ibias 10u
 vref refsrc 0 pulse(0 {vdd} {5n} 100p 100p 9.9n 20n)
 rref refsrc ref 50
 
-* Feedback comes from the divider's output flop with its other load, as in the loop, because the
-* detector's balance moves with the shape of the fb edge. Its clock leads by the flop's own delay,
-* which the testbench measures first, so that fb lags ref by offset at mid-supply.
+* Feedback comes from the divider's output flop and the buffer that the flow put after it, with the
+* flop's other load, as in the routed divider, because the detector's balance moves with the shape of
+* the fb edge. Its clock leads by their own delay, which the testbench measures first, so that fb lags
+* ref by offset at mid-supply.
 vclk clksrc 0 pulse(0 {vdd} {5n + offset - clock_lead} 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 vd dsrc 0 pulse({vdd} 0 7n 100p 100p 9.9n 20n)
 rd dsrc d 1k
 vrst rstsrc 0 pwl(0 0 1n 0 1.1n {vdd})
 rrst rstsrc rst_n 1k
-xfb clk d rst_n 0 0 vdd vdd fb sky130_fd_sc_hd__dfrtp_2
-xfbload 0 0 fb 0 0 vdd vdd fbload sky130_fd_sc_hd__a21oi_1
+xfb clk d rst_n 0 0 vdd vdd fbq sky130_fd_sc_hd__dfrtp_2
+xfbload 0 0 fbq 0 0 vdd vdd fbload sky130_fd_sc_hd__a21oi_2
+xfbbuf fbq 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
 
 * setting, 0 wide and 1 narrow
 vbw bwsrc 0 {narrow * vdd}

@@ -1,6 +1,5 @@
 PIRL divider counting the VCO at a control voltage of vdd
 
-.include build/div8.spice
 
 vsup vdd 0 {vdd}
 vctl vctrl 0 {vdd}

@@ -1,7 +1,6 @@
 PIRL loop from power-up in the narrow setting
 
 .include ip/pirl.spice
-.include build/div8.spice
 
 * supply ramp, bias and divider reset
 vdd vdd 0 pwl(0 0 50n {vdd})

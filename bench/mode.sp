@@ -1,7 +1,6 @@
 PIRL loop locked in the wide setting, switched to narrow and back
 
 .include $ROOT/ip/pirl.spice
-.include $ROOT/build/div8.spice
 
 * supply ramp, bias and divider reset
 vdd vdd 0 pwl(0 0 20n {vdd})

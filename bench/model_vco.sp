@@ -7,10 +7,7 @@ xvco vctrl clk vdd 0 vco
 xbuf clk out div_clk vdd 0 outbuf
 cout out 0 100f
 cw_div div_clk 0 3f
-xff1 div_clk 0 vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xff2 div_clk 0 vdd 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-xff3 div_clk 0 vdd 0 0 vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
-xff4 div_clk 0 vdd 0 0 vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
+xclkroot div_clk 0 0 vdd vdd clkroot sky130_fd_sc_hd__clkbuf_8
 
 * one stage out of step, as in the tuning testbench
 .ic v(xvco.a1)={vdd} v(xvco.x1)={vdd} v(xvco.b1)={vdd} v(xvco.a2)=0 v(xvco.x2)=0 v(xvco.b2)=0 v(xvco.a3)={vdd} v(xvco.x3)={vdd} v(xvco.b3)=0

@@ -6,10 +6,7 @@ xvco vctrl clk vdd 0 vco
 xbuf clk out div_clk vdd 0 outbuf
 cout out 0 100f
 cw_div div_clk 0 3f
-xff1 div_clk 0 vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xff2 div_clk 0 vdd 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-xff3 div_clk 0 vdd 0 0 vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
-xff4 div_clk 0 vdd 0 0 vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
+xclkroot div_clk 0 0 vdd vdd clkroot sky130_fd_sc_hd__clkbuf_8
 
 * ring break and probe
 * cbreak holds b3 at ac ground, so stage 1 sits at its switching point with stage 2 as its load

@@ -9,30 +9,21 @@ xvco_0v3 vctrl_0v3 clk_0v3 vdd 0 vco
 xbuf_0v3 clk_0v3 out_0v3 div_0v3 vdd 0 outbuf
 cout_0v3 out_0v3 0 100f
 cw_div_0v3 div_0v3 0 3f
-xff1_0v3 div_0v3 0 vdd 0 0 vdd vdd q1_0v3 sky130_fd_sc_hd__dfrtp_1
-xff2_0v3 div_0v3 0 vdd 0 0 vdd vdd q2_0v3 sky130_fd_sc_hd__dfrtp_1
-xff3_0v3 div_0v3 0 vdd 0 0 vdd vdd q3_0v3 sky130_fd_sc_hd__dfrtp_1
-xff4_0v3 div_0v3 0 vdd 0 0 vdd vdd q4_0v3 sky130_fd_sc_hd__dfrtp_1
+xclkroot_0v3 div_0v3 0 0 vdd vdd clkroot_0v3 sky130_fd_sc_hd__clkbuf_8
 
 * ring at 1.5 V
 xvco_1v5 vctrl_1v5 clk_1v5 vdd 0 vco
 xbuf_1v5 clk_1v5 out_1v5 div_1v5 vdd 0 outbuf
 cout_1v5 out_1v5 0 100f
 cw_div_1v5 div_1v5 0 3f
-xff1_1v5 div_1v5 0 vdd 0 0 vdd vdd q1_1v5 sky130_fd_sc_hd__dfrtp_1
-xff2_1v5 div_1v5 0 vdd 0 0 vdd vdd q2_1v5 sky130_fd_sc_hd__dfrtp_1
-xff3_1v5 div_1v5 0 vdd 0 0 vdd vdd q3_1v5 sky130_fd_sc_hd__dfrtp_1
-xff4_1v5 div_1v5 0 vdd 0 0 vdd vdd q4_1v5 sky130_fd_sc_hd__dfrtp_1
+xclkroot_1v5 div_1v5 0 0 vdd vdd clkroot_1v5 sky130_fd_sc_hd__clkbuf_8
 
 * ring at vdd
 xvco_max vctrl_max clk_max vdd 0 vco
 xbuf_max clk_max out_max div_max vdd 0 outbuf
 cout_max out_max 0 100f
 cw_div_max div_max 0 3f
-xff1_max div_max 0 vdd 0 0 vdd vdd q1_max sky130_fd_sc_hd__dfrtp_1
-xff2_max div_max 0 vdd 0 0 vdd vdd q2_max sky130_fd_sc_hd__dfrtp_1
-xff3_max div_max 0 vdd 0 0 vdd vdd q3_max sky130_fd_sc_hd__dfrtp_1
-xff4_max div_max 0 vdd 0 0 vdd vdd q4_max sky130_fd_sc_hd__dfrtp_1
+xclkroot_max div_max 0 0 vdd vdd clkroot_max sky130_fd_sc_hd__clkbuf_8
 
 * one stage out of step, so every ring starts the same way
 .ic v(xvco_0v3.a1)={vdd} v(xvco_0v3.x1)={vdd} v(xvco_0v3.b1)={vdd} v(xvco_0v3.a2)=0 v(xvco_0v3.x2)=0 v(xvco_0v3.b2)=0 v(xvco_0v3.a3)={vdd} v(xvco_0v3.x3)={vdd} v(xvco_0v3.b3)=0

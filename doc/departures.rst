@@ -2,7 +2,7 @@ Departures from the architecture, and open points
 =================================================
 
 The blocks follow "PIRL architecture": its ports (Blocks), its loop budget (Loop budget), its
-power budget (Power and area) and its drawn core (Drawn core). Where the design departs from it,
+power budget (Power and area), its drawn core (Drawn core) and its macro (The whole macro drawn). Where the design departs from it,
 or where a point is thin, it is written here with its reason. Figures that name "the landing run"
 are from the run that the README's results table names; the others come from design runs of the
 blocks' own testbenches that are not kept, and say so.
@@ -46,8 +46,12 @@ Steering drive of the two branches
 Feedback flip-flop
    The divider's flop that drives fb is the kit's dfrtp_2, the others dfrtp_1 (scripts/div8.tcl).
    The dfrtp_1's slower output edge at ss_cold put the detector's balance 22 ps away from that of a
-   sharp edge (design failures, "Phase offset at ss_cold set by the edge of fb"). The divider's
-   flow synthesises rtl/div8.sv itself and may choose other cells; its rows time that netlist.
+   sharp edge (design failures, "Phase offset at ss_cold set by the edge of fb"). The flow starts
+   from that netlist (SYNTH_NETLIST_FILES) instead of its own synthesis, which chose a dfrtp_1, and
+   buffers the inputs alone, because on fb it chose a clkdlybuf4s15_1, weaker than the flop. Its
+   timing-driven placement still puts a buf_4 between the dfrtp_2 and fb, so fb leaves the divider
+   through a buf_4. The deadzone testbench drives fb the same way, from a dfrtp_2 with an a21oi_2 on
+   its output and a buf_4 after it.
 
 Divider correction path
    "PIRL architecture" (Blocks; Headroom at the slow corner) allows one inverter between flops. The
@@ -58,14 +62,23 @@ Divider correction path
    against the ring's shortest period is in "Crossings".
 
 Wire loads of the drawn blocks
-   cp, lf and vco have lost their estimated wire loads, so that LVS matches, and every testbench
-   of signoff/pirl.toml simulates their extracted layouts with capacitance. A run with
-   `--schematic` therefore simulates these three blocks without any wire load. pfd and outbuf keep
-   their estimates.
+   Every block is drawn and has lost its estimated wire loads, so that LVS matches, and every
+   testbench of signoff/pirl.toml simulates the extracted layouts with capacitance. A run with
+   `--schematic` therefore simulates the blocks without any wire load, and the divider as the kit's
+   cell netlists without junction areas.
 
-Kit cells without junction areas
-   Every hand-written MOSFET in ip/ has junction areas. The divider is built from the kit's
-   sky130_fd_sc_hd SPICE netlists, which give none; they run as the kit ships them.
+Kit cells in the testbenches
+   The divider runs as its routed layout, extracted. The testbenches that load the ring's output
+   or drive fb without the whole divider use the kit's cells that the routed divider has there
+   (clkbuf_8 as the clock root, dfrtp_2, a21oi_2 and buf_4 on fb), and every configuration
+   extracts them from the kit's own layouts, so no cell runs from its SPICE netlist.
+
+Divider clock load in the ring's testbenches
+   The ring's probe, tuning, phase-noise and model testbenches load div_clk with the divider's
+   clock root buffer and 3 fF for the wire to it. In the macro that wire is about 100 um and
+   carries 12.6 fF with the buffer's branch (flat extraction of the macro). The divider's chain in
+   outbuf isolates the ring from it, and the drawn buffer moved the ring's frequencies by under
+   0.03 MHz, so the estimate is kept.
 
 Open points
 -----------
@@ -134,12 +147,33 @@ Phase offset in the narrow setting
 Mode signal beside vctrl at the level above
    bwb swings the whole supply at a change of setting, and 4.9 fF of coupling to vctrl in the
    first drawing of the pump stepped vctrl by about 10 mV (design failures, "Mode signal beside
-   vctrl in the first drawn pump"). Inside cp and lf it is now kept away from vctrl. The wire
-   between cp's and lf's bwb pins belongs to the level above, which is not drawn yet, and must
-   keep the same distance or a vss shield.
+   vctrl in the first drawn pump"). Inside cp and lf it is kept away from vctrl. In the macro, vctrl
+   climbs between two vss shields from the pump to the filter, and bwb crosses it once in metal3
+   beside the pump's pins and climbs outside the right shield.
 
 Drawing procs of the layout scripts
-   The three layout scripts each define their own small drawing procs (rect, vias, taps), which
-   `duplicates` flags. A shared file of them is allowed but was not made, because moving vco.tcl
-   onto it would change a drawing that this change does not otherwise touch.
+   The six layout scripts each define their own small drawing procs (rect, vias, taps, pins),
+   which `duplicates` flags. A shared file of them is allowed but was not made, because moving the
+   drawn blocks onto it would change drawings that this change does not otherwise touch.
+
+What the macro leaves out
+   The flat extraction of the macro holds every device and the capacitance of every wire, inside
+   the blocks and between them, but no wire resistance: the supply rings, the straps and the
+   signal wires are ideal conductors. It also leaves out the package and bond wires, the supply
+   network's impedance and its decoupling outside the macro, and the substrate's coupling between
+   the divider's and the ring's switching and vctrl. The lock at tt on the flat extraction
+   therefore shows that the blocks are wired right and that their wiring capacitance is tolerated,
+   not that the supply and substrate of a sensor's top level are quiet enough.
+
+Detector outputs at the level above
+   dn and dnb reach the pump's bottom pins by crossing the pump in metal4, and up and upb reach its
+   top pins in metal2. Each of up and upb carries a metal4 stub down over the pump beside that
+   crossing, so that the four outputs carry 11.6, 11.8, 12.9 and 12.1 fF (up, upb, dn, dnb, flat
+   extraction of the macro, their pins' gates excluded). Without the stubs up and upb carried 6.7
+   and 6.8 fF against 10.5 and 11.2 fF. The deadzone testbenches run on the blocks without this
+   wiring.
+
+Pump's sense input
+   The pump's sense input is joined to its dump node at the level above by a metal5 wire over the
+   pump, because the pump's own wiring reaches both pins only from inside.
 

@@ -16,9 +16,4 @@ mpd1 d1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * 1/2 um for four flop clock pins and wire, about 15 fF
 mnd2 div_clk d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mpd2 div_clk d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-cw_o1 o1 vss 1f
-cw_o2 o2 vss 2f
-cw_d1 d1 vss 1f
 .ends outbuf

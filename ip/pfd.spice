@@ -19,15 +19,16 @@ mp_armb_ref armb_ref arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 mn_set_ref stateb_ref rstb set_mid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mn_setclk_ref set_mid_ref ref set_low_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mn_setarm_ref set_low_ref arm_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 um, the clear edge is inside the reset loop
-mp_clear_ref stateb_ref rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 2.8 um, the clear edge is inside the reset loop
+mp_clear_ref stateb_ref rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * minimum, static hold of either state
 mn_sethold_ref set_mid_ref state_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 mp_holdclk_ref hold_top_ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 mp_holdarm_ref hold_top_ref arm_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 mp_hold_ref stateb_ref state_ref hold_top_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 and 2 um, drives the nand, the output stage and the hold devices
-mn_state_ref state_ref stateb_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the nand, the output stage and the hold devices; the nmos's falling
+* edge ends the reset, so it is 1.6 um against the pmos's 2
+mn_state_ref state_ref stateb_ref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 mp_state_ref state_ref stateb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fb flip-flop, master
@@ -49,15 +50,16 @@ mp_armb_fb armb_fb arm_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 mn_set_fb stateb_fb rstb set_mid_fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mn_setclk_fb set_mid_fb fb set_low_fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mn_setarm_fb set_low_fb arm_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2.5 um, the clear edge is inside the reset loop
-mp_clear_fb stateb_fb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 2.8 um, the clear edge is inside the reset loop
+mp_clear_fb stateb_fb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * minimum, static hold of either state
 mn_sethold_fb set_mid_fb state_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 mp_holdclk_fb hold_top_fb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 mp_holdarm_fb hold_top_fb arm_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 mp_hold_fb stateb_fb state_fb hold_top_fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 and 2 um, drives the nand, the output stage and the hold devices
-mn_state_fb state_fb stateb_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the nand, the output stage and the hold devices; the nmos's falling
+* edge ends the reset, so it is 1.6 um against the pmos's 2
+mn_state_fb state_fb stateb_fb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 mp_state_fb state_fb stateb_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset nand
@@ -69,13 +71,15 @@ mp_nand_ref nand_out state_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 mp_nand_fb nand_out state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reset delay chain
-* Only the asserting edges are sized for speed (delay1 rising, rstb falling),
-* and they set the 175 ps pulse at tt. The release is left slow, so rstb stays
-* low for about 205 ps at tt, and an edge that arrives then is lost.
+* Only the asserting edges are sized for speed (delay1 rising, rstb falling).
+* They set the reset pulse, 182 ps at tt and 249 ps at ss_cold on the drawn cell,
+* where the first sizes gave 230 and 323 ps. The release is left slow, and
+* mp_delay2 at 0.84 um also lightens delay1, so rstb stays low for longer than
+* the pulse, and an edge that arrives then is lost.
 mn_delay1 delay1 nand_out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-mp_delay1 delay1 nand_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-mn_delay2 rstb delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-mp_delay2 rstb delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+mp_delay1 delay1 nand_out vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+mn_delay2 rstb delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+mp_delay2 rstb delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum, clears the masters within the reset pulse
 mn_rst rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 mp_rst rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -86,9 +90,12 @@ mp_rst rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * 1 and 2 um, drives the two output paths
 mn_upd up_drive state_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_upd up_drive state_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sized against the transmission gate below for equal delay at all three corners
+* Sized against the transmission gate below for equal delay at all three corners.
+* The pmos is 2 um, not 1.5, because the drawn cell's wiring left upb falling
+* 14 ps after up rose at tt (22 ps at ss_cold), and the deadzone testbench then
+* found charge of the wrong sign at +25 ps at ss_cold in the narrow setting.
 mn_upbp upb_pre up_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-mp_upbp upb_pre up_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+mp_upbp upb_pre up_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * always on, matches the inverter above
 mn_upp up_pre vdd up_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_upp up_pre vss up_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -108,15 +115,16 @@ mn_dnbuf dn_buffer state_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 mp_dnbuf dn_buffer state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The pmos sets when dn_drive rises, which starts the pump's down current. It
 * offsets the charge that the steering switches and their drive gates leave at
-* zero phase. On the extracted pump, with fb from the divider's flop, that is
-* +0.03, +0.08 and +0.02 fC at tt, ss_cold and ff_hot in the wide setting and
-* +0.13, 0.00 and +0.13 fC in the narrow one, so check the net charge at zero
-* offset after any change to the outputs or the pump's drive.
+* zero phase. On the extracted pfd and pump, with fb from the divider's flop
+* and its output buffer, that is +0.21, +0.48 and +0.15 fC at tt, ss_cold and
+* ff_hot in the wide setting and +0.18, +0.11 and +0.16 fC in the narrow one,
+* so check the net charge at zero offset after any change to the outputs, their
+* wiring, the reset chain or the pump's drive.
 mn_dnd dn_drive dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnd dn_drive dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* same as the up side
+* same as the up side, where dn fell 14 ps after dnb rose with a 1.5 um pmos
 mn_dnp dn_pre dn_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-mp_dnp dn_pre dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+mp_dnp dn_pre dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 mn_dnbp dnb_pre vdd dn_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnbp dnb_pre vss dn_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * equal final inverters, 5 fF and a switch gate each
@@ -124,20 +132,4 @@ mn_dn dn dn_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 mp_dn dn dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 mn_dnb dnb dnb_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnb dnb dnb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
-* wire loads
-cw_state_ref state_ref vss 1f
-cw_state_fb state_fb vss 1f
-cw_nand nand_out vss 1f
-cw_delay delay1 vss 1f
-cw_reset rstb vss 2f
-cw_rst rst vss 1f
-cw_up_drive up_drive vss 1f
-cw_dn_buffer dn_buffer vss 1f
-cw_dn_drive dn_drive vss 1f
-cw_up up vss 2f
-cw_upb upb vss 2f
-cw_dn dn vss 2f
-cw_dnb dnb vss 2f
-
 .ends

@@ -87,7 +87,7 @@ set weakRight [expr {$lastStage + $weakX}]
 set tapX [expr {$weakRight + 1.4}]
 set tapTop 36.9
 set tapNBottom [expr {$tapTop + 0.85}]
-set width [expr {$tapX + 1.1}]
+set width [expr {$tapX + 1.45}]
 
 # rails
 tap psd 0.1 [expr {$width - 0.1}] 0.3
@@ -252,10 +252,13 @@ rect nwell [expr {$tapX - 0.6}] [expr {$tapTop - 1.9}] [expr {$tapX + 0.6}] [exp
 spot nsd [expr {$tapX - 0.22}] [expr {$tapTop - 1.5}]
 rect metal1 [expr {$tapX - 0.335}] $vddY [expr {$tapX - 0.105}] [expr {$tapTop - 1.0}]
 
-# clk
+# clk, out through the top edge in metal2 for the buffer above
 rect metal1 [expr {$tapX + 0.105}] [expr {$tapTop - 0.4}] [expr {$tapX + 0.52}] $tapTop
-rect metal1 [expr {$tapX + 0.29}] [expr {$tapTop - 0.4}] [expr {$tapX + 0.52}] [expr {$tapNBottom + 0.4}]
+rect metal1 [expr {$tapX + 0.29}] [expr {$tapTop - 0.4}] [expr {$tapX + 0.76}] [expr {$tapNBottom + 0.4}]
 rect metal1 [expr {$tapX + 0.105}] $tapNBottom [expr {$tapX + 0.52}] [expr {$tapNBottom + 0.4}]
+via1 [expr {$tapX + 0.525}] [expr {$tapTop + 0.43}]
+set clkTop [expr {$tapNBottom + 1.56}]
+rect metal2 [expr {$tapX + 0.365}] [expr {$tapTop + 0.3}] [expr {$tapX + 0.685}] $clkTop
 
 # tap nfet source to the vss strap on the right edge
 set tapNTop [expr {$tapNBottom + 0.5}]
@@ -271,7 +274,7 @@ label_at vss metal1 0 0 0.6 0.6
 port make 4
 label_at vctrl metal1 [expr {$driveX - 3.06}] [expr {$gateBarY + 0.16}] [expr {$driveX - 2.1}] [expr {$gateBarY + 0.39}]
 port make 1
-label_at clk metal1 [expr {$tapX + 0.29}] [expr {$tapTop + 0.4}] [expr {$tapX + 0.52}] [expr {$tapTop + 0.4}]
+label_at clk metal2 [expr {$tapX + 0.365}] [expr {$clkTop - 0.3}] [expr {$tapX + 0.685}] $clkTop
 port make 2
 label_at vctrlb metal2 [expr {$riserX + 0.2}] [expr {$vctrlbY - 0.08}] [expr {$riserX + 0.5}] [expr {$vctrlbY + 0.08}]
 label_at vrep metal2 [expr {$degenX + 0.2}] [expr {$vrepY - 0.13}] [expr {$degenX + 0.5}] [expr {$vrepY + 0.13}]

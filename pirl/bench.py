@@ -111,7 +111,8 @@ def deadzone(args):
     offsets = np.array(OFFSETS_PS) * 1e-12
     currents = pump_currents(vctrl)
     clock_lead = fb_clock_lead(vctrl)
-    for setting, suffix in SUFFIXES.items():
+    for setting in args.setting or SUFFIXES:
+        suffix = SUFFIXES[setting]
         charges, (reset_delay, skew) = charge_curve(vctrl, clock_lead, setting)
         report(f"reset_delay{suffix}_ps", reset_delay * 1e12, digits=4)
         report(f"skew{suffix}_ps", skew * 1e12, digits=3)
@@ -223,6 +224,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pirl.bench")
     benches = {"deadzone": deadzone, "mode": mode, "pump_mc": pump_mc, "pnoise": pnoise}
     parser.add_argument("bench", choices=sorted(benches))
+    parser.add_argument("--setting", action="append", choices=sorted(SUFFIXES),
+                        help="deadzone: the loop setting to sweep, repeated for both (default both)")
     args = parser.parse_args(argv)
     return guarded(benches[args.bench], args)
 

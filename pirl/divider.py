@@ -1,4 +1,4 @@
-"""Icarus runs of the feedback divider's self-checking bench and reset test."""
+"""Icarus runs of the feedback divider's self-checking bench and of its reset test on the RTL and the routed netlist."""
 
 import argparse
 import os
@@ -145,7 +145,7 @@ def source(relative):
 def netlist():
     path = ROOT / NETLIST
     if not path.is_file():
-        raise MeasurementError(f"{NETLIST} is missing from {ROOT}; run make div8")
+        raise MeasurementError(f"{NETLIST}, the flow's final netlist, is missing from {ROOT}; run make div8")
     return str(path)
 
 
@@ -192,7 +192,8 @@ def divider(args):
     check_sources = [source(CHECK_BENCH), source(RTL)]
     parts = {
         "rtl": ([source(RESET_BENCH), source(RTL)], (), RTL),
-        "gates": ([source(RESET_BENCH), *cell_models(), netlist()], CELL_DEFINES, f"{NETLIST} with the cell models"),
+        "gates": ([source(RESET_BENCH), *cell_models(), netlist()], CELL_DEFINES,
+                  f"{NETLIST} (the flow's 6_final.v) with the cell models"),
     }
 
     checks = {}

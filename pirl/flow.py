@@ -1,6 +1,7 @@
-"""The divider's OpenROAD flow, with the routed layout timed again at each corner's own ring period."""
+"""The divider's OpenROAD flow, run once in the build, and its routed layout timed at each corner's own ring period."""
 
 import argparse
+import filecmp
 import json
 import math
 import os
@@ -18,10 +19,18 @@ from pirl.run import guarded, report
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "scripts/flow/config.mk"
 SDC = ROOT / "scripts/flow/div8.sdc"
+FLOW_FILES = (CONFIG, SDC, ROOT / "scripts/flow/pdn.tcl", ROOT / "scripts/flow/io.tcl")
+PINS_SCRIPT = ROOT / "scripts/flow/pins.py"
 CORNER_SCRIPT = ROOT / "scripts/flow/corner.tcl"
+SYNTHESIS = ROOT / "build/div8_synth.v"
+WORK = ROOT / "build/flow"
+LAYOUT = ROOT / "build/layout/div8.gds"
+NETLIST = ROOT / "build/div8.v"
 STAGE_FOLDER = "sky130hd/div8/base"
+FINAL = ("6_final.gds", "6_final.v", "6_final.def", "6_final.odb", "6_final.spef")
 NUM_CORES = 2
 FLOW_MINUTES = 25
+PINS_MINUTES = 2
 CORNER_MINUTES = 5
 
 # ring's shortest period against each liberty
@@ -101,6 +110,12 @@ def environment(name):
     return value
 
 
+def require(*paths):
+    for path in paths:
+        if not Path(path).is_file():
+            raise MeasurementError(f"{path}: no such file")
+
+
 def run(name, command, log, minutes, env):
     """Runs a tool in a process group of its own, so that a time-out or a signal ends make's children too."""
     with open(log, "w") as out:
@@ -129,16 +144,15 @@ def run(name, command, log, minutes, env):
         raise MeasurementError(f"{name}: exit status {status}; see {log}")
 
 
-def flow_environment(work):
+def tool_environment(runtime):
     env = dict(os.environ)
-    # Under make check the outer make's flags and job server would reach the flow's own make.
+    # Under make the outer make's flags and job server would reach the flow's own make.
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "DIVIDER_PERIOD_NS"):
         env.pop(name, None)
     # abc hangs in a deep temporary directory
     env["TMPDIR"] = "/tmp"
     # the flow's image writer would otherwise make its runtime folder in /tmp
-    runtime = work / "runtime"
-    runtime.mkdir(mode=0o700)
+    runtime.mkdir(mode=0o700, exist_ok=True)
     env["XDG_RUNTIME_DIR"] = str(runtime)
     return env
 
@@ -147,30 +161,61 @@ def kit_liberty(corner):
     return Path(environment("PDK_ROOT")) / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 
 
-def flow(args):
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
+def replace(source, target):
+    """Copies beside the target first, so that a make stopped halfway leaves no partial target."""
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(target.name + ".partial")
+    shutil.copyfile(source, partial)
+    partial.replace(target)
+
+
+def build(args):
     flow_home = Path(environment("FLOW_HOME"))
-    for path in (flow_home / "Makefile", CONFIG, SDC, CORNER_SCRIPT, *map(kit_liberty, PERIODS_NS)):
-        if not path.is_file():
-            raise MeasurementError(f"{path}: no such file")
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise MeasurementError("klayout is not on PATH")
+    require(flow_home / "Makefile", *FLOW_FILES, PINS_SCRIPT, SYNTHESIS, *map(kit_liberty, PERIODS_NS))
 
     # flow
-    work = folder / "orfs"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    env = flow_environment(work)
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    WORK.mkdir(parents=True)
+    env = tool_environment(WORK / "runtime")
     start = time.monotonic()
-    run("flow", ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-                 f"NUM_CORES={NUM_CORES}"], folder / "flow.log", FLOW_MINUTES, env)
+    run("flow", ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
+                 f"NUM_CORES={NUM_CORES}"], WORK / "flow.log", FLOW_MINUTES, env)
     minutes = (time.monotonic() - start) / 60
-    results = work / "results" / STAGE_FOLDER
-    logs = work / "logs" / STAGE_FOLDER
-    for name in ("6_final.odb", "6_final.spef"):
+    results = WORK / "results" / STAGE_FOLDER
+    for name in FINAL:
         if not (results / name).is_file():
             raise MeasurementError(f"flow wrote no {results / name}")
 
+    # pins on drawing metal
+    pinned = WORK / "div8.gds"
+    run("pins", [klayout, "-b", "-r", str(PINS_SCRIPT), "-rd", f"source={results / '6_final.gds'}",
+                 "-rd", f"target={pinned}"], WORK / "pins.log", PINS_MINUTES, env)
+    require(pinned)
+
+    replace(pinned, LAYOUT)
+    replace(results / "6_final.v", NETLIST)
+    print(f"the flow took {minutes:.1f} minutes on {NUM_CORES} cores; wrote {LAYOUT.relative_to(ROOT)} "
+          f"and {NETLIST.relative_to(ROOT)} from {results.relative_to(ROOT)}")
+
+
+def bench(args):
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    work = Path(args.work).resolve()
+    results = work / "results" / STAGE_FOLDER
+    logs = work / "logs" / STAGE_FOLDER
+    for name in FINAL:
+        if not (results / name).is_file():
+            raise MeasurementError(f"{results / name}: no such file; the flow runs in the build (make div8)")
+    if not NETLIST.is_file() or not filecmp.cmp(results / "6_final.v", NETLIST, shallow=False):
+        raise MeasurementError(f"{NETLIST} is not the netlist of {results}; run make div8")
+    require(SDC, CORNER_SCRIPT, *map(kit_liberty, PERIODS_NS))
+
     # each corner at its own period
+    env = tool_environment(folder / "runtime")
     corners = {}
     for corner, period in PERIODS_NS.items():
         log = folder / f"corner_{corner}.log"
@@ -181,13 +226,13 @@ def flow(args):
 
     own = flow_slacks(logs / "6_report.json")
     violations = route_violations(logs / "5_2_route.json")
+    print(f"note: the routed result of the build in {work}")
     for corner, slacks in corners.items():
         print(f"note: {corner} at {PERIODS_NS[corner]} ns with 6_final.spef: setup {slacks['setup']:.4f} ns, "
               f"hold {slacks['hold']:.4f} ns")
     print(f"note: the flow's own finish report, both corners at the SDC's period: setup {own['setup']:.4f} ns, "
           f"hold {own['hold']:.4f} ns")
-    print(f"note: route_violations is detailedroute__route__drc_errors of 5_2_route.json; "
-          f"the flow took {minutes:.1f} minutes")
+    print("note: route_violations is detailedroute__route__drc_errors of 5_2_route.json")
     slacks = worst(corners)
     report("setup_slack_ns", slacks["setup"], digits=4)
     report("hold_slack_ns", slacks["hold"], digits=4)
@@ -195,8 +240,12 @@ def flow(args):
 
 
 def main(argv=None):
-    args = argparse.ArgumentParser(prog="python3 -m pirl.flow").parse_args(argv)
-    return guarded(flow, args)
+    parser = argparse.ArgumentParser(prog="python3 -m pirl.flow")
+    modes = parser.add_subparsers(dest="mode")
+    modes.add_parser("build", help="run the flow into build/flow and write the divider's GDS and netlist")
+    parser.add_argument("--work", default=str(WORK), help="the build's flow folder, to time")
+    args = parser.parse_args(argv)
+    return guarded(build if args.mode == "build" else bench, args)
 
 
 if __name__ == "__main__":

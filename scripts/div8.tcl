@@ -18,5 +18,4 @@ yosys select -assert-none t:*dlx* t:*dlr* t:*conb* t:\$*
 yosys check -assert
 
 yosys stat -liberty $liberty
-yosys write_json build/div8.json
-yosys write_verilog -noattr build/div8.v
+yosys write_verilog -noattr build/div8_synth.v

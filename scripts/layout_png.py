@@ -1,4 +1,4 @@
-"""Draws the drawn core (cp, lf and vco side by side, vctrl of the pump facing the filter) from build/layout into a PNG for the docs."""
+"""Draws the macro from the GDS of `make layout` into a PNG for the docs."""
 
 import argparse
 import os
@@ -8,50 +8,41 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-GAP_UM = 5.0
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="layout_png.py")
-    parser.add_argument("--gds", default="build/layout")
-    parser.add_argument("--out", default="doc/figures/core_layout.png")
+    parser.add_argument("--gds", default="build/layout/pirl.gds")
+    parser.add_argument("--cell", default="pirl")
+    parser.add_argument("--out", default="doc/figures/macro_layout.png")
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args(argv)
 
-    core = db.Layout()
-    core.dbu = 0.001
-    top = core.create_cell("core")
-    x = 0.0
-    for name in ("cp", "lf", "vco"):
-        path = Path(args.gds) / f"{name}.gds"
-        if not path.is_file():
-            print(f"error: {path}: no such file")
-            return 1
-        block = db.Layout()
-        block.read(str(path))
-        source = block.cell(name)
-        if source is None:
-            print(f"error: {path} holds no cell {name}")
-            return 1
-        target = core.create_cell(name)
-        target.copy_tree(source)
-        box = target.dbbox()
-        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
-        x += box.width() + GAP_UM
+    path = Path(args.gds)
+    if not path.is_file():
+        print(f"error: {path}: no such file")
+        return 1
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(args.cell)
+    if cell is None:
+        print(f"error: {path} holds no cell {args.cell}")
+        return 1
 
     view = lay.LayoutView()
     index = view.create_layout(True)
-    view.cellview(index).layout().assign(core)
-    view.cellview(index).cell = view.cellview(index).layout().cell("core")
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    view.load_layer_props(properties)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).cell = view.cellview(index).layout().cell(args.cell)
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not properties.is_file():
+        print(f"error: {properties}: no such file")
+        return 1
+    view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
-    bounds = top.dbbox()
+    bounds = cell.dbbox()
     height = max(200, int(args.width * bounds.height() / bounds.width()) + 40)
     view.save_image(args.out, args.width, height)
-    print(f"wrote {args.out}, core {bounds.width():.1f} x {bounds.height():.1f} um with {GAP_UM} um gaps")
+    print(f"wrote {args.out}, {args.cell} {bounds.width():.2f} x {bounds.height():.2f} um")
     return 0
 
 

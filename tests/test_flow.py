@@ -70,11 +70,61 @@ def test_runner_outside_signoff_fails(monkeypatch, capsys):
     assert capsys.readouterr().out.startswith("error: SIGNOFF_DIR is not set")
 
 
-def test_runner_without_the_kit_fails(monkeypatch, tmp_path, capsys):
+# the build's result
+
+def final_results(work):
+    results = work / "results" / flow.STAGE_FOLDER
+    results.mkdir(parents=True)
+    for name in flow.FINAL:
+        (results / name).write_text("module div8 ();\nendmodule\n" if name.endswith(".v") else "")
+    return results
+
+
+def test_bench_without_the_builds_result_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    assert flow.main(["--work", str(tmp_path / "flow")]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("error: ") and "the flow runs in the build" in out
+
+
+def test_bench_with_a_partial_result_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    results = final_results(tmp_path / "flow")
+    (results / "6_final.spef").unlink()
+    assert flow.main(["--work", str(tmp_path / "flow")]) == 1
+    assert "6_final.spef: no such file" in capsys.readouterr().out
+
+
+def test_bench_of_another_netlist_than_the_loops_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    final_results(tmp_path / "flow")
+    netlist = tmp_path / "div8.v"
+    netlist.write_text("module div8 (clk);\nendmodule\n")
+    monkeypatch.setattr(flow, "NETLIST", netlist)
+    assert flow.main(["--work", str(tmp_path / "flow")]) == 1
+    assert "is not the netlist of" in capsys.readouterr().out
+
+
+def test_build_without_the_flow_fails_before_touching_its_folder(monkeypatch, tmp_path, capsys):
+    work = tmp_path / "flow"
+    work.mkdir()
+    (work / "kept").write_text("")
+    monkeypatch.setattr(flow, "WORK", work)
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert flow.main(["build"]) == 1
+    assert capsys.readouterr().out.startswith("error: FLOW_HOME is not set")
+    assert (work / "kept").exists()
+
+
+def test_build_without_the_synthesis_fails_before_touching_its_folder(monkeypatch, tmp_path, capsys):
+    work = tmp_path / "flow"
+    work.mkdir()
+    (work / "kept").write_text("")
     (tmp_path / "Makefile").write_text("all:\n")
-    assert flow.main([]) == 1
+    monkeypatch.setattr(flow, "WORK", work)
+    monkeypatch.setattr(flow, "SYNTHESIS", tmp_path / "div8_synth.v")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert flow.main(["build"]) == 1
     assert "error:" in capsys.readouterr().out
-    assert not (tmp_path / "orfs").exists()
+    assert (work / "kept").exists()

@@ -35,13 +35,13 @@ locked.
 
 | Block | File | Function |
 |---|---|---|
-| pfd | ip/pfd.spice | two resettable flip-flops with D tied high, NAND reset through a delay chain, complementary outputs |
+| pfd | ip/pfd.spice, layout/pfd.tcl | two resettable flip-flops with D tied high, NAND reset through a delay chain, complementary outputs; the ref and fb halves drawn as mirror images about the NAND |
 | cp | ip/cp.spice, layout/cp.tcl | bias mirror fed by ibias, cascoded PMOS source and NMOS sink of 30 uA split into branches of one and two mirror units, each branch with its own steering pair driven through a nand or nor that holds the setting, input inverters for the detector's outputs, dump-node buffer, and the inverter that makes bwb from bw; ports dump and sense, joined at the top level |
 | lf | ip/lf.spice, layout/lf.tcl | 8.5 kOhm res_high_po in series with 17.5 pF (ten cap_mim_m3_1 units) and a 4.3 kOhm segment under C1 that a 10/0.15 um NMOS shorts while bwb is high, and 0.6 pF from vctrl to vss |
 | vco | ip/vco.spice, layout/vco.tcl | three inverters joined by transmission gates, gate drive for vctrlb, restoring tap to clk |
-| outbuf | ip/outbuf.spice | tapered chain to out, separate small chain to div_clk |
-| div8 | rtl/div8.sv | self-correcting four-flop Johnson counter, synthesised to sky130_fd_sc_hd by `make div8`, the flop that drives fb a dfrtp_2 |
-| pirl | ip/pirl.spice | top level (ports ref rst_n ibias bw out vdd vss), included by the testbenches |
+| outbuf | ip/outbuf.spice, layout/outbuf.tcl | tapered chain to out, separate small chain to div_clk |
+| div8 | rtl/div8.sv, scripts/flow/ | self-correcting four-flop Johnson counter, synthesised to sky130_fd_sc_hd (the flop that drives fb a dfrtp_2) and placed and routed by the OpenROAD flow in `make div8`, whose final netlist is the divider's SPICE netlist |
+| pirl | ip/pirl.spice, layout/pirl.tcl | top level (ports ref rst_n ibias bw out vdd vss): the six layouts placed and joined by explicit wires inside vdd and vss rings, written with its LEF and a Verilog stub by `make layout` |
 | model | model/pirl.sv | real-number model of the loop in Verilator, built by `make model`, run by the model testbench (pirl/model.py) on block figures that ngspice measures at each corner, with bw as a timed input |
 
 | Port | Direction | Description |
@@ -175,13 +175,14 @@ Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME
 SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 ```
-make layout         # cp, lf and vco drawn by Magic into build/layout/ (GDS, never committed)
+make layout         # the blocks drawn by Magic, the divider routed, and the macro's GDS, LEF and Verilog stub,
+                    # all in build/layout/ (never committed)
 make model          # the real-number model, built by Verilator into build/model/
 make lock           # one loop run from power-up at tt, with its lock figures
 make check          # divider netlist, layout, model, tests, signoff run on every configuration side by side, open items
 make records        # outside CI: the model over 20 seeds in each setting, its tuning linearity, a long spectrum
                     # and the transistors' narrow lock from power-up at tt (doc/records.rst)
-make flow           # outside CI: the divider's OpenROAD flow alone
+make flow           # outside CI: the build's routed divider timed again at both corners
 make crossings      # outside CI: the loop and the block testbenches at the four crossings
 make divider-path   # outside CI: the divider's longest path in the kit's Liberty corners
 make filter-values  # outside CI: the extracted filter's R, C1 and C2 at the three corners, in both settings
