@@ -167,11 +167,11 @@ What the macro leaves out
 
 Detector outputs at the level above
    dn and dnb reach the pump's bottom pins by crossing the pump in metal4, and up and upb reach its
-   top pins in metal2. Each of up and upb carries a metal4 stub down over the pump beside that
-   crossing, so that the four outputs carry 11.6, 11.8, 12.9 and 12.1 fF (up, upb, dn, dnb, flat
-   extraction of the macro, their pins' gates excluded). Without the stubs up and upb carried 6.7
-   and 6.8 fF against 10.5 and 11.2 fF. The deadzone testbenches run on the blocks without this
-   wiring.
+   top pins in metal2, so up and upb carry 6.7 and 6.8 fF against 10.5 and 11.2 fF for dn and dnb
+   (flat extraction of the macro, their pins' gates excluded). Stubs that balanced these loads
+   coupled the outputs to each other and moved the macro's phase offset (design failures, "Stubs
+   that balanced the detector's outputs coupled them"), so the difference is kept. The deadzone
+   testbenches run on the blocks without this wiring; the macro's loop at tt includes it.
 
 Pump's sense input
    The pump's sense input is joined to its dump node at the level above by a metal5 wire over the

@@ -200,8 +200,9 @@ Net charge at zero phase offset
    the transmission-gate path, so their timing differences added up, and at the set edge dnb fell
    late against dn, which left the dump switch on and sent about 0.3 fC of down charge to the dump
    node. The down side got one more inverter, so both switches to vctrl are driven by the inverter
-   path, and mp_dnd (2.55 um) sets where dn ends. The charge at zero offset is now -0.09, +0.10 and
-   -0.04 fC at tt, ss_cold and ff_hot (deadzone testbench in the run that the README names).
+   path, and mp_dnd (2.55 um) sets where dn ends. The charge at zero offset was then -0.09, +0.10
+   and -0.04 fC at tt, ss_cold and ff_hot (schematic); the README's results give the drawn
+   detector's.
 
 Keepers doubled the width spread
    Weak cross-coupled keepers between the complementary nodes, with a faster reset chain, also
@@ -226,6 +227,23 @@ Phase offset at ss_cold set by the edge of fb
    stays 1.337 ns. The deadzone testbench drives fb from that flop with its a21oi load, as in the
    loop.
 
+Reset pulse of the drawn detector
+   Drawn and extracted, the detector's reset pulse grew from 171 ps at tt (schematic with its
+   estimated wire loads) to 230 ps at tt and 323 ps at ss_cold, over the 300 ps allowed, because
+   the nets of the reset loop carry 2 to 5 fF of wire where 1 to 2 fF had been estimated. A new
+   order of the columns and tracks gained about 10 ps. The asserting edges were sized up again
+   (mp_delay1 from 1.3 to 2.8 um, mn_delay2 from 1.3 to 1.6 um, mp_clear from 2.5 to 2.8 um, and
+   mn_state from 1 to 1.6 um, whose falling edge ends the reset), and mp_delay2, on the release
+   edge, went from 1.5 to 0.84 um to lighten delay1. The pulse is now 182, 249 and 138 ps at tt,
+   ss_cold and ff_hot (extracted detector and pump, deadzone testbench).
+
+Output paths of the drawn detector out of step
+   The drawn cell's wiring left upb falling 14 ps after up rose at tt (22 ps at ss_cold), and dn
+   14 ps late against dnb on the other edge, so the deadzone testbench found charge of the wrong
+   sign at +25 ps at ss_cold in the narrow setting (zero crossing at 35.3 ps, extracted). The
+   pmos of the inverters beside the transmission gates (mp_upbp, mp_dnp) went from 1.5 to 2 um,
+   which put the zero crossing within 12 ps at every corner in both settings.
+
 Divider
 -------
 
@@ -249,6 +267,54 @@ Hold repair on the reset input
 Core too small for the power grid
    A 30 um square core stopped pdngen with PDN-0185, because no met5 strap fitted. The core is
    40 um square in a 50 um die.
+
+Flow's own synthesis and port buffer on fb
+   Run on rtl/div8.sv, the OpenROAD flow synthesised the divider itself and mapped the flop that
+   drives fb to a dfrtp_1, and its port buffering put a clkdlybuf4s15_1, weaker than the flop, on
+   fb. The flow now starts from the project's Yosys netlist (SYNTH_NETLIST_FILES), which keeps the
+   dfrtp_2, and buffers the inputs alone (BUFFER_PORTS_ARGS). Its timing-driven placement still
+   puts a buf_4 after the dfrtp_2, so fb leaves through a buf_4.
+
+Divider's pins without drawing metal
+   The flow writes its pins on the pin purpose of the metal alone, and the router stops short of
+   a pin's far end, so the labels of clk, rst_n and fb sat on no drawn metal and LVS of the routed
+   divider failed. scripts/flow/pins.py draws metal under every pin shape of the top cell.
+
+Divider's net _0_ extracted as ground
+   With the divider simulated from its extracted layout, fb never toggled in the loop testbench.
+   The netlist written from the flow names the correction term's output _0_, and signoff's
+   extraction, which carries the schematic's net names, named that net 0, which ngspice takes for
+   ground, so the first flop's input was held low. In the macro's flat extraction the same net
+   is xdiv__0 and the loop locked. scripts/div8_spice.py now gives every net a name that starts with
+   a letter (n_0_).
+
+Macro
+-----
+
+Ring's output reachable only in metal1
+   The ring's clk left its tap inverter on a 0.23 um strip of metal1 between vss on two sides, with
+   no room for a via, so the level above could not reach it. The ring is 0.35 um wider, the strip
+   widens to take a via, and clk leaves on metal2 at the ring's top edge, beside the buffer.
+
+Top cell's vias without cuts
+   The first top cell inset each via's cut inside the rectangle it was given, so its smallest vias
+   were left with no cut, and LVS of the macro found the pump's vdd and its bw input open. Each via
+   is now drawn from its cut, with both metals around it by the cut's enclosure.
+
+Straps beside the pump's MIM capacitor
+   The first vdd strap above the pump ran 1.2 um from the bottom plate of the pump's MIM capacitor,
+   against the 1.34 um that capm.11 needs (Magic) and the 1.2 um of capm.2b_a (KLayout). Both
+   straps moved up by 0.5 um.
+
+Stubs that balanced the detector's outputs coupled them
+   dn and dnb cross the pump in metal4 to its bottom pins, while up and upb reach its top pins in
+   a few micrometres of metal2, so up and upb carry 6.7 and 6.8 fF against 10.5 and 11.2 fF for
+   dn and dnb (flat extraction of the macro). A metal4 stub on each of up and upb, over the pump
+   beside that crossing, brought the four to 11.6 to 12.9 fF, but coupled up to dn by 2.7 fF and
+   upb to dnb by 2.2 fF, against 0.3 fF without them, and the macro's loop at tt then settled with
+   fb 31.4 ps ahead of ref (flat extraction, CI run stopped after the macro's configuration had
+   passed). The stubs were removed; the loads stay unequal ("Departures from the architecture, and
+   open points").
 
 Model
 -----

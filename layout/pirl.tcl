@@ -241,13 +241,11 @@ box values [expr {$fbTurnX - 0.15}] [expr {$fbY + 1.0}] [expr {$fbTurnX + 0.15}]
 label fb c metal3
 
 # detector outputs
-# dn and dnb cross the pump in metal4 to its bottom pins. up and upb reach its top pins in
-# metal2, and each carries a metal4 stub from its pin down over the pump as long as that
-# crossing, so that the four outputs see the same wire.
-set stubBottom [expr {$cpY - 3.8}]
-foreach {net pfdPin cpPin edge layer turnY stubWidth} [list \
-        up 32.88 82.4 18.78 metal2 $channelHigh 1.4 upb 34.32 85.0 18.78 metal2 $channelLow 1.0 \
-        dn 3.32 83.7 -4.78 metal3 $channelHigh 0 dnb 1.88 86.3 -4.78 metal3 $channelLow 0] {
+# up and upb reach the pump's top pins in metal2, dn and dnb its bottom pins in metal4
+# over the pump. Each pair turns at the same two heights of the channel above the straps.
+foreach {net pfdPin cpPin edge layer turnY} [list \
+        up 32.88 82.4 18.78 metal2 $channelHigh upb 34.32 85.0 18.78 metal2 $channelLow \
+        dn 3.32 83.7 -4.78 metal3 $channelHigh dnb 1.88 86.3 -4.78 metal3 $channelLow] {
     lassign [at pfd $pfdPin 0.0] fromX fromY
     lassign [at cp $cpPin [expr {$edge > 0 ? $edge - 0.25 : $edge + 0.25}]] toX toY
     vwire metal2 $fromX $turnY [expr {$fromY + 0.15}] 0.28
@@ -255,14 +253,13 @@ foreach {net pfdPin cpPin edge layer turnY stubWidth} [list \
         hwire metal2 $fromX $toX $turnY
         vwire metal2 $toX $toY $turnY
         via metal2 metal3 $toX $toY
-        vwire metal4 $toX $stubBottom $toY $stubWidth
     } else {
         via metal2 metal3 $fromX $turnY
         hwire metal3 $fromX $toX $turnY
         via metal3 metal4 $toX $turnY
         vwire metal4 $toX $toY $turnY
+        via metal3 metal4 $toX $toY
     }
-    via metal3 metal4 $toX $toY
 }
 
 # reference from the top edge

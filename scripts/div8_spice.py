@@ -155,6 +155,13 @@ def spice_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "_").replace("]", ""))
 
 
+def net_name(name):
+    """A net's SPICE name, which starts with a letter: signoff's extraction named the net _0_
+    of the divider 0, which ngspice takes for ground."""
+    node = spice_name(name)
+    return node if node[:1].isalpha() else f"n{node}"
+
+
 def drive(cell):
     match = _DRIVE.search(cell)
     return int(match[1]) if match else 0
@@ -211,7 +218,7 @@ def subcircuit(ports, instances, components, kit, top):
             net = instance["pins"].get(pin)
             if net is None:
                 raise NetlistError(f"pin {pin} of {name} ({cell}) is not connected")
-            node = spice_name(net)
+            node = net_name(net)
             if nets.setdefault(node, net) != net:
                 raise NetlistError(f"nets {nets[node]} and {net} are both {node} in SPICE")
             pins.append(node)

@@ -287,3 +287,9 @@ def test_netlist_that_cannot_be_written_fails(tmp_path, old, new, message):
 def test_def_that_disagrees_with_the_netlist_fails(tmp_path, old, new, message):
     with pytest.raises(SystemExit, match=message):
         spice_lines(tmp_path, placed=replaced(DEF, old, new))
+
+
+def test_net_names_start_with_a_letter():
+    assert div8_spice.net_name("_0_") == "n_0_"
+    assert div8_spice.net_name("stage[1]") == "stage_1"
+    assert div8_spice.net_name("clknet_0_clk") == "clknet_0_clk"
