@@ -21,11 +21,12 @@ between C1's bottom plates and vss, which an NMOS shorts in the wide setting, ra
 buffer changes its operating point between the settings, and bw may change while the loop is
 locked.
 
-The pump, filter and oscillator are drawn in Magic from the kit's device generators. The
-detector and the output buffer are hand-written transistor netlists, and the divider is
-SystemVerilog mapped to the kit's cells. A real-number SystemVerilog model of the whole loop
-(model/pirl.sv) runs in Verilator on block figures that ngspice measures at each corner, with bw
-as a timed input.
+Every block is drawn. The detector, pump, filter, oscillator and output buffer are drawn in Magic
+from the kit's device generators, and the divider is SystemVerilog mapped to the kit's cells and
+placed and routed by the OpenROAD flow. The six layouts are assembled into one macro with its
+ports on metal at its edge, a LEF and a Verilog stub ("Macro"). A real-number SystemVerilog model
+of the whole loop (model/pirl.sv) runs in Verilator on block figures that ngspice measures at each
+corner, with bw as a timed input.
 
 Ports
 -----
@@ -62,6 +63,71 @@ Ports
      - 1.62 to 1.98 V
      - one supply for every block
 
+Macro
+-----
+
+The macro is one cell of 326.34 by 109.255 um (0.0357 mm2), drawn by layout/pirl.tcl from the six
+blocks' layouts. The pump lies along the bottom with the filter to its right, and vctrl climbs
+between them from the pump's pin to the filter's between two vss shields, with one branch to the
+ring. The divider, the detector, the ring and the output buffer stand in a row above the pump,
+fed from two metal3 straps, and the buffer's last stage sits under out at the top edge. A vdd
+ring outside and a vss ring inside run around the core, with their horizontal sides in metal3 and
+their vertical sides in metal2. `make layout` writes build/layout/pirl.gds, its LEF
+(build/layout/pirl.lef) and a Verilog stub with the port list (build/layout/pirl.v, written from
+the LEF by scripts/macro_stub.py); the real-number model (model/pirl.sv) is its behavioural view.
+None of them is committed.
+
+.. image:: figures/macro_layout.png
+
+The ports as the LEF gives them, in um from the macro's lower left corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - LEF direction and use
+     - Layer
+     - Edge
+     - Pin shape (x, y)
+   * - ref
+     - input, signal
+     - met2
+     - top
+     - 99.36 to 99.66, 46.13 to 109.255
+   * - rst_n
+     - input, signal
+     - met3
+     - left
+     - 0 to 35.61, 75.32 to 75.62
+   * - ibias
+     - input, signal
+     - met3
+     - left
+     - 0 to 5.84, 15.93 to 16.23
+   * - bw
+     - input, signal
+     - met4
+     - top
+     - 105.95 to 106.25, 30.47 to 109.255
+   * - out
+     - output, signal
+     - met2
+     - top
+     - 163.2 to 164.2, 84.43 to 109.255
+   * - vdd
+     - inout, power
+     - met2
+     - left, the outer ring's side
+     - 0 to 2, 68.25 to 107.355
+   * - vss
+     - inout, ground
+     - met3
+     - left, a stub of the inner ring
+     - 0 to 3.7, 95 to 96
+
+Each pin shape is the whole wire that carries the port's label on that layer, so some reach far
+into the macro; every other shape of the macro is an obstruction in the LEF.
+
 Operating conditions
 --------------------
 
@@ -94,15 +160,20 @@ resistors and capacitors low). The other combinations of the ranges (the crossin
 Performance
 -----------
 
-Every figure below names its run. "ext" is the CI run of commit 1dee479 on 2026-12-24 (`.ci/run`
-on a clean clone with an empty HOME, SIGNOFF PASS for every configuration), in which cp, lf and
-vco are their extracted layouts with capacitance, and pfd, outbuf and the divider are schematics.
+Every figure below names its run. "ext" is the CI run of commit 8070073 on 2026-12-24 (`.ci/run`
+on a clean clone with an empty HOME, SIGNOFF PASS for every configuration), in which every block is
+its extracted layout with capacitance, the divider its routed layout, and the kit's cells in the
+testbenches are extracted from the kit's layouts. "macro" is the loop at tt in that run on the flat
+extraction of the whole macro, the wiring between the blocks included (signoff/macro.toml).
 "model" is the real-number model of that CI run, on the block figures that the model testbench
 measured at the same corner on the same netlists. "sch" is `signoff sim signoff/pirl.toml mode
-loop tuning pump pump_mc deadzone cpamp pnoise model --schematic -j 5` on commit 23df83d, whose
-circuits and testbenches are those of 1dee479, in which every block is its hand-written schematic
-and cp, lf and vco carry no wire load. "records" is `make records JOBS=3` on commit 23df83d, on
-the same netlists as ext ("Records"). A blank cell is a corner that the row does not hold.
+loop tuning pump pump_mc deadzone cpamp pnoise model --schematic -j 5` on commit 23df83d, in which
+every block is its hand-written schematic: it predates the drawn detector, buffer and divider, so
+it ran the detector's earlier sizes, their estimated wire loads, the kit's cell netlists of the
+Yosys divider and the deadzone testbench's earlier fb (the flop without the flow's buffer).
+"records" is `make records JOBS=3` on commit 23df83d, on the netlists of that time, with cp, lf and
+vco drawn and the rest schematics ("Records"). A blank cell is a corner that the row does not
+hold.
 
 The rows that hold in both settings, side by side:
 
@@ -123,19 +194,19 @@ The rows that hold in both settings, side by side:
      - at most 0.1
      - ext 0.0142 over both switches
      -
-     - ext 0.0091 over both switches
+     - ext 0.0077 over both switches
      -
-     - ext 0.0157 over both switches
+     - ext 0.0168 over both switches
      -
    * - ripple, ripple_narrow
      - loop.ripple_mv, mode.ripple_narrow_mv (mV)
      - at most 5
-     - ext 0.183
-     - ext 0.173
-     - ext 0.278
-     - ext 0.179
-     - ext 0.130
-     - ext 0.199
+     - ext 0.211
+     - ext 0.193
+     - ext 0.214
+     - ext 0.150
+     - ext 0.175
+     - ext 0.202
    * - pump_mismatch, pump_mismatch_narrow
      - pump.mismatch_pct, mismatch_narrow_pct (%), 0.4 to 1.4 V
      - at most 5 at tt
@@ -166,12 +237,12 @@ The rows that hold in both settings, side by side:
    * - deadzone_slope, deadzone_slope_narrow
      - deadzone.slope_ratio, slope_ratio_narrow
      - at least 0.5
-     - ext 1.337
-     - ext 1.282
-     - ext 1.506
-     - ext 1.498
+     - ext 1.456
+     - ext 1.425
+     - ext 1.550
+     - ext 1.648
      - ext 1.293
-     - ext 1.242
+     - ext 1.235
    * - deadzone_sign, deadzone_sign_narrow
      - deadzone.wrong_sign, wrong_sign_narrow
      - at most 0
@@ -218,56 +289,65 @@ The rows of the wide loop and of the blocks:
      - Figure
      - Limit
      - tt
+     - tt, macro
      - ss_cold
      - ff_hot
    * - lock_typical, lock
      - loop.freq_error_pct (%)
      - at most 0.1 (lock_typical at tt)
-     - ext 8.86e-07
-     - ext 5.29e-06
-     - ext 1.87e-08
+     - ext 2.52e-06
+     - macro 2.74e-06
+     - ext 1.24e-05
+     - ext 1.6e-09
    * - lock_time_tt, lock_time_slow
      - loop.lock_time_ns (ns)
      - at most 3000 at tt and ss_cold
-     - ext 1700, model 1700
-     - ext 1840, model 1860
-     - ext 1440, model 1440
+     - ext 1740, model 1700
+     - macro 1740
+     - ext 1900, model 1860
+     - ext 1480, model 1440
    * - tuning_low
      - tuning.f_0v3_mhz (MHz)
      - at most 340 (stretch 300)
      - ext 224.7
+     -
      - ext 155.1
      - ext 258.9
    * - tuning_high
      - tuning.f_1v5_mhz (MHz)
      - at least 460 (stretch 500)
      - ext 728.7
-     - ext 541.8
-     - ext 871.6
+     -
+     - ext 541.7
+     - ext 871.5
    * - phase_noise (estimate)
      - pnoise.l_1mhz_dbc (dBc/Hz)
      - at most -90 at tt
      - ext -99.56
      -
      -
+     -
    * - power
      - loop.power_mw (mW), wide
      - at most 2 at tt
-     - ext 0.986
-     - ext 0.825 (no row)
-     - ext 1.536 (no row)
+     - ext 1.211
+     - macro 1.233
+     - ext 1.006 (no row)
+     - ext 1.827 (no row)
    * - pump_buffer_stability
      - cpamp.phase_margin_deg (deg), five steering states in both settings
      - at least 60
      - ext 78.5
+     -
      - ext 79.9
      - ext 73.3
    * - jitter_stretch (estimate)
      - model.jitter_ps (ps), wide
      - stretch: at most 10
-     - model 3.97
+     - model 4.01
+     -
      - model 4.13
-     - model 2.92
+     - model 2.89
 
 On the schematic (sch), every row of both settings is met at every corner, and the model
 testbench ran at ff_hot, where the schematic locks at 0.734 V: its fine tuning steps now follow the
@@ -286,10 +366,10 @@ The model's lock time is held to the transistors' by two goals of the CI run:
      - Value
      - Limit
    * - model_agreement_tt_pct, abs(model / loop - 1) times 100 of lock_time_ns at tt
-     - 0.00 (1700 ns in both)
+     - 2.30 (1700 ns against 1740 ns)
      - at most 15
    * - model_agreement_slow_pct, the same at ss_cold
-     - 1.09 (1860 ns against 1840 ns)
+     - 2.11 (1860 ns against 1900 ns)
      - at most 15
 
 The divider's rows, from the CI run. The self-checking bench and the reset test run in Icarus,
@@ -312,11 +392,11 @@ and the flow is the kit's stock OpenROAD flow for sky130hd on rtl/div8.sv:
      - at most 0
    * - divider_setup
      - flow.setup_slack_ns, worst of ss_n40C_1v60 at 1.5 ns and ff_n40C_1v95 at 0.889 ns, 5% derate
-     - 0.0744 (ss_n40C_1v60), 0.4818 (ff_n40C_1v95)
+     - 0.0940 (ss_n40C_1v60), 0.4829 (ff_n40C_1v95)
      - at least 0
    * - divider_hold
      - flow.hold_slack_ns, same corners
-     - 0.2026 (ff_n40C_1v95), 0.6835 (ss_n40C_1v60)
+     - 0.2015 (ff_n40C_1v95), 0.6809 (ss_n40C_1v60)
      - at least 0
    * - divider_route
      - flow.route_violations, detailed router
@@ -350,43 +430,43 @@ Other figures of the CI run, which no row holds:
      - 9.943, 9.996
      - 10.056, 10.011
    * - reset delay and skew, deadzone testbench (ps)
-     - 173.9, -6.4
-     - 242.0, 20.2
-     - 135.0, -11.3
+     - 181.8, -3.2
+     - 249.0, 36.1
+     - 138.1, -10.2
    * - zero crossing of the net charge, wide and narrow (ps)
-     - -0.55, -9.31
-     - -1.63, 0.18
-     - -0.56, -9.85
+     - -4.26, -11.90
+     - -9.27, -5.49
+     - -3.47, -12.50
    * - phase offset, ref to fb, loop testbench at lock (ps)
-     - -1.13
-     - -1.66
-     - 2.77
+     - -6.86
+     - -16.57
+     - -9.47
    * - phase offset, ref to fb, mode testbench: wide before the first switch, narrow, wide after
        the second (ps)
-     - 0.8, -18.6, -1.0
-     - 3.4, -8.1, -1.6
-     - 2.6, -15.5, 2.8
+     - -6.2, -22.7, -6.8
+     - -16.3, -22.0, -16.5
+     - -10.0, -29.9, -9.4
    * - peak excursion of vctrl, averaged over each VCO period, at the switch to narrow and back
        (mV)
-     - -1.86, 1.12
-     - -1.60, 2.04
-     - -2.16, -0.46
+     - -1.91, -0.48
+     - -1.51, -0.62
+     - -2.28, -0.53
    * - largest 20-cycle error after the first switch in the model's own mode run (%)
      - 0.0061
-     - 0.0064
-     - 0.0038
+     - 0.0058
+     - 0.0039
    * - ring maximum at vctrl = vdd (MHz)
      - 854.7
-     - 571.5
+     - 571.4
      - 1103.2
    * - 50 MHz spur on out's edge timing, wide (dBc)
-     - -69.8
-     - -70.0
-     - -70.2
+     - -70.8
+     - -69.5
+     - -67.5
    * - duty cycle of out (%)
-     - 49.2
      - 49.4
-     - 48.4
+     - 49.8
+     - 48.5
 
 Under mismatch (pump_mc, 30 samples at tt, each at its own locked vctrl of 0.9269 to 0.9449 V,
 extracted core), the signed mismatch has mean -0.24% and sigma 1.63% in the wide setting and mean
@@ -410,17 +490,17 @@ and grows at the slow corner, so the transmission gates set about two thirds of 
 tt. Below about 0.55 V the gates' NMOS half is off and the ring runs at the floor that its
 35 kOhm weak paths set (225, 155 and 259 MHz at 0.3 V), so the divider and the detector run from
 power-up. Above the lock a 1.5 kOhm resistor in series with each gate flattens the curve, so that
-the ring's maximum at vctrl = vdd (571.5 MHz at ss_cold) stays below what the divider's derated path
-of 1.337 ns in ss_n40C_1v60 allows, while the ring still reaches 541.8 MHz at 1.5 V against the
+the ring's maximum at vctrl = vdd (571.4 MHz at ss_cold) stays below what the divider's derated path
+of 1.337 ns in ss_n40C_1v60 allows, while the ring still reaches 541.7 MHz at 1.5 V against the
 460 MHz row.
 
 The reset delay sets how long both pump currents flow together at zero phase error. It must be
 long enough that both switches turn fully on before the reset ends, or a dead zone opens. The
-net charge's slope within 10 ps of zero is 1.29 to 1.51 times its slope at 100 ps in the wide setting
-and 1.24 to 1.50 in the narrow one, so there is none. It must also be short enough that the charge of the
+net charge's slope within 10 ps of zero is 1.29 to 1.55 times its slope at 100 ps in the wide setting
+and 1.24 to 1.65 in the narrow one, so there is none. It must also be short enough that the charge of the
 current mismatch and of the up and dn skew stays small against the detector's gain. The reset
-chain's delay grows from 173.9 ps at tt to 242.0 ps at ss_cold, under 300 ps, and the net charge crosses zero
-within 1.7 ps of zero offset in the wide setting and within 9.9 ps in the narrow one, where the same
+chain's delay grows from 181.8 ps at tt to 249.0 ps at ss_cold, under 300 ps, and the net charge crosses zero
+within 9.3 ps of zero offset in the wide setting and within 12.5 ps in the narrow one, where the same
 charge of the switches weighs three times as much against a third of the current.
 
 The detector balances the pump at its own thresholds, not at the mid-supply crossings of its
@@ -429,9 +509,9 @@ last flop, a dfrtp_2: with the kit's dfrtp_1 there, whose output at ss_cold rise
 20 to 80% with a slow tail, the loop settled with fb 24.8 ps ahead of ref at ss_cold in the
 drawn-core landing, against a zero crossing of -1.04 ps in a deadzone testbench that drove fb
 from a 100 ps source. The deadzone testbench now drives fb from the divider's own flop with its
-a21oi load, and the loop's phase offset at lock (-1.66 ps at ss_cold) matches the testbench's zero
-crossing (-1.63 ps). The ripple that the reset pulses leave on vctrl, averaged over each VCO
-period, is 0.13 to 0.28 mV at lock in the wide setting and 0.17 to 0.18 mV in the narrow one, against the
+a21oi load, and the loop's phase offset at lock (-16.57 ps at ss_cold) matches the testbench's zero
+crossing (-9.27 ps). The ripple that the reset pulses leave on vctrl, averaged over each VCO
+period, is 0.17 to 0.21 mV at lock in the wide setting and 0.19 to 0.15 mV in the narrow one, against the
 5 mV rows.
 
 The second setting
@@ -442,26 +522,27 @@ times larger, so the crossover falls to 0.51 of the wide one and the filter's ze
 The phase margin with the sampling delay rises from 50.4 to 53.7 degrees (wide) to 53.5 to 57.2
 degrees (narrow). C1 and C2 stay, because a narrower loop by a larger C1 would double the core.
 From power-up the narrow loop slews three times more slowly and locks in 3220 to 4100 ns in the
-model, against 6 us. On the extracted core at tt, the transistors' narrow loop locks from power-up
-in 3400 ns, against 3420 ns for the model ("Records", make records on 23df83d).
+model, against 6 us. On the core of that time at tt (cp, lf and vco drawn, the rest schematics), the
+transistors' narrow loop locked from power-up in 3400 ns, against 3420 ns for the model ("Records",
+make records on 23df83d).
 
 The filter's switch is an NMOS from C1's bottom plates to vss, with bwb on its gate. Its gate sees
 the whole supply at every corner, it needs no well, and the charge it injects when it opens drains
 to vss through the segment. The narrow R is read from the filter's impedance between 10 kHz and
 25 MHz, where the segment's node capacitance does not yet short it. At a change of setting vctrl
-moves by at most 2.2 mV (averaged over each VCO period), and no 20-cycle window after the first
-switch is more than 0.016% from 400 MHz at any corner.
+moves by at most 2.3 mV (averaged over each VCO period), and no 20-cycle window after the first
+switch is more than 0.017% from 400 MHz at any corner.
 
 The narrow loop passes more of the ring's noise and less of the reference's. The model's jitter
-from 10 kHz to 25 MHz, which rests on the .noise estimate of the ring, is 3.93, 4.06 and 2.86 ps rms in the wide setting and 5.67, 5.78 and 4.16 ps
-rms in the narrow one at tt, ss_cold and ff_hot (mean of 20 seeds, "Records").
+from 10 kHz to 25 MHz, which rests on the .noise estimate of the ring, is 3.93, 4.06 and 2.86 ps rms in the wide setting and 5.67, 5.78
+and 4.16 ps rms in the narrow one at tt, ss_cold and ff_hot (mean of 20 seeds, "Records", on 23df83d).
 
 Plots
 -----
 
-Every plot below is drawn by scripts/figures.py from the CI run of commit 1dee479 named in its
-title, except the core's picture, which scripts/layout_png.py draws from the GDS of `make layout`
-at commit 23df83d, whose layout scripts are those of 1dee479.
+Every plot below is drawn by scripts/figures.py from the CI run of commit 8070073 named in its
+title. The macro's picture ("Macro") is drawn by scripts/layout_png.py from the GDS of `make
+layout` at commit 8070073.
 
 The tuning curves of the loaded ring at the three corners, from the model testbench's sweep
 (100 mV steps, and 20 mV steps around each corner's lock), with the tuning rows' bounds:
@@ -485,9 +566,6 @@ testbench:
 
 .. image:: figures/transfer.png
 
-The drawn core, cp, lf and vco side by side (0.0187 mm2):
-
-.. image:: figures/core_layout.png
 
 Estimates and what was not run
 ------------------------------
@@ -502,9 +580,9 @@ Not run in CI, or not run at all:
 - The loop under mismatch. Mismatch is run on the pump alone (pump_mc, 30 samples at tt).
 - The narrow loop from power-up on transistors. CI runs the mode testbench, which starts locked
   from a precharged filter; the transistors' narrow lock from power-up is in "Records" at tt.
-- pfd and outbuf are schematics with estimated wire loads, and the divider is the kit's cell
-  netlists without junction areas or wire loads. Only cp, lf and vco are drawn and extracted, with
-  capacitance only (no resistance), and the wiring between the blocks is not drawn.
+- Extraction is capacitance only: no wire in a block or between the blocks has resistance. The
+  wiring between the blocks is simulated only in the macro's loop at tt, on its flat extraction;
+  every other testbench runs on the extracted blocks joined by ideal nodes.
 - The crossings of the specified ranges run outside CI (`make crossings`, "Crossings").
 - The model's seeds, tuning linearity and long spectrum run outside CI (`make records`,
   "Records").

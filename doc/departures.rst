@@ -16,7 +16,7 @@ Pump current and loop filter
    8.5 kOhm, C1 is 17.5 pF as ten 1.75 pF units and C2 is 0.6 pF, about 0.8 pF at tt with the
    pump's and the ring's gates and wiring on vctrl (design failures, "Lock time at ss_cold over
    its budget" and "C1 chosen with the model"). The crossover is 3.0 to 3.8 MHz over the three
-   corners instead of 2.5 MHz, and the phase margin with the sampling delay is 50.4 to 53.8
+   corners instead of 2.5 MHz, and the phase margin with the sampling delay is 50.4 to 53.7
    degrees (the model testbench's loop_stability row, in the run that the README names).
 
 Dump-node buffer
@@ -168,10 +168,14 @@ What the macro leaves out
 Detector outputs at the level above
    dn and dnb reach the pump's bottom pins by crossing the pump in metal4, and up and upb reach its
    top pins in metal2, so up and upb carry 6.7 and 6.8 fF against 10.5 and 11.2 fF for dn and dnb
-   (flat extraction of the macro, their pins' gates excluded). Stubs that balanced these loads
-   coupled the outputs to each other and moved the macro's phase offset (design failures, "Stubs
-   that balanced the detector's outputs coupled them"), so the difference is kept. The deadzone
-   testbenches run on the blocks without this wiring; the macro's loop at tt includes it.
+   (flat extraction of the macro, their pins' gates excluded). dn's edges are therefore later at
+   the pump than up's, and the macro's loop at tt settles with fb 27.6 ps ahead of ref, where the
+   blocks without the wiring between them settle 6.9 ps ahead (loop testbenches at tt, CI run of
+   8070073). No row holds the static phase offset, and the deadzone rows hold its sign and slope on
+   the blocks, not with this wiring. Stubs that balanced the loads coupled the outputs to each
+   other and moved the offset further (design failures, "Stubs that balanced the detector's
+   outputs coupled them"). The open fix is a drawing in which both pairs reach the pump alike, for
+   example with the detector's outputs all on one side of the pump.
 
 Pump's sense input
    The pump's sense input is joined to its dump node at the level above by a metal5 wire over the

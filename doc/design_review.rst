@@ -176,9 +176,9 @@ The findings D1 to D5 are those of "Design review of the plan" (Review of the dr
 Review of the second-bandwidth and macro plan
 ---------------------------------------------
 
-The findings M1, M2 and M5 are those of "Design review of the plan" (Review of the second-bandwidth
-and macro plan) that bear on the second loop bandwidth. M3 and M4 bear on the whole macro drawn and
-are listed in signoff/pending until it is built.
+The findings M1 to M5 are those of "Design review of the plan" (Review of the second-bandwidth
+and macro plan). M1, M2 and M5 bear on the second loop bandwidth, M3 and M4 on the whole macro
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +207,28 @@ are listed in signoff/pending until it is built.
        vctrl in each setting, and pirl/filter.py fits R, C1 and C2 to it by least squares.
      - tests/test_filter.py (the narrow R within 1% with 0.3 pF across the segment, a factor of 2
        seen, bad inputs refused); loop_stability_narrow and bandwidth_ratio from those values
+   * - M3
+     - The macro's LVS compares the flow's routed divider with the Yosys netlist, but the flow
+       buffers the ports, inserts clock buffers and resizes cells, so the device counts differ and
+       LVS cannot match.
+     - high
+     - The flow runs once in the build (`make div8`, `python3 -m pirl.flow build`), starting from the
+       project's Yosys netlist, and scripts/div8_spice.py writes the divider's SPICE netlist from the
+       flow's final netlist (build/div8.v, its 6_final.v) with every instance the flow added: three
+       clkbuf_8 of the clock tree, the buf_2 on rst_n, the buf_4 on fb and the resized a21oi_2. The
+       loop, LVS and the gate-level reset test use that netlist, and the flow testbench times the
+       same routed result instead of running the flow again.
+     - macro.toml's LVS (match, CI run of $COMMIT); divider_reset on the flow's netlist (divider
+       testbench, 0 unknown outputs, same run); the flow testbench's rows on the build's result
+   * - M4
+     - Once pfd is drawn, pirl.toml simulates its extracted GDS, so the planted PFD fault, which
+       patches ip/pfd.spice alone, changes nothing that is simulated and is no longer caught.
+     - high
+     - tests/faults/pfd_outputs_swapped.patch patches ip/pfd.spice and layout/pfd.tcl alike, so the
+       patched drawing still matches the patched schematic in LVS, and its build remakes
+       build/layout/pfd.gds alone (`make -B build/layout/pfd.gds`).
+     - the faults check of signoff/pirl.toml (deadzone_sign failed under the fault, CI run of
+       $COMMIT)
    * - M5
      - A mode testbench from power-up through both switches would take about 21 minutes a corner
        and bring CI to 75 to 80 minutes.
@@ -241,13 +263,15 @@ datasheet as built).
        The command testbenches find the locked vctrl by false position in 7 or 8 probes of the
        ring instead of 12 halvings, and solve the pump's currents at lock as DC operating points
        instead of an 800 ns transient (the same currents to five digits, the same pump_mc figures
-       to four). Not met: CI still takes 47 min 46 s (51 min 40 s before these two changes), for
-       two causes that lie in signoff's scheduling,
-       which the project does not change. signoff starts the runs in the order of the
-       specification's rows, so the mode testbench's three runs of about 16 minutes, whose rows
-       come last, start only once the block testbenches have taken their cores; and its faults
-       check gives each of the seven faults one core (8 cores over 7 faults), so the PFD fault's
-       three deadzone runs go one after another.
+       to four). Not met: the CI run of 8070073, with every block drawn and the detector's and
+       the macro's configurations beside the others, took 55 min 46 s (47 min 46 s for 1dee479,
+       before the macro). signoff/pirl.toml took 3243 s of it. The causes lie in signoff's
+       scheduling, which the project does not change, and in the drawn divider. signoff starts the
+       runs in the order of the specification's rows, so the mode testbench's runs, whose rows come
+       last, start only once the block testbenches have taken their cores; its faults check gives
+       each of the seven faults one core (8 cores over 7 faults), so the PFD fault's three deadzone
+       runs go one after another; and the loop testbench, now with the extracted divider and its
+       clock tree, takes about 27 minutes a corner where it took 19.
      - CI wall time and each configuration's time, below (open, with its causes)
    * - L2
      - The loop's phase offset at lock was -24.8 ps at ss_cold, while the deadzone testbench put the
@@ -278,15 +302,15 @@ datasheet as built).
 Run times
 ---------
 
-Measured in one run: `.ci/run` on a clean clone of commit 1dee479 on 2026-12-24 with an empty HOME,
-on this machine's 8 cores. `make check` ran signoff on signoff/pirl.toml, pump.toml and vco.toml
-side by side, and signoff ran the benches side by side, each ngspice run on one thread (``set
-num_threads=1``). A run's time is read from signoff's files for that corner, from the write of
-its first file to the last write of its log, and includes the time it shared the cores with the
-other benches. cp, lf and vco are their extracted layouts (capacitance only) in every run of
-signoff/pirl.toml. A schematic run of commit 23df83d, whose circuits and testbenches are those of
-1dee479, started at nice 19 with 5 cores 10 minutes before CI ended, during the faults check, when
-CI held two or three cores; nothing else ran beside CI.
+Measured in one run: `.ci/run` on a clean clone of commit 8070073 on 2026-12-24 with an empty HOME,
+on this machine's 8 cores. `make check` built the divider (its flow, 1.2 minutes), the layouts and
+the model, ran pytest, and then ran signoff on signoff/pirl.toml, detector.toml, macro.toml,
+pump.toml and vco.toml side by side; signoff ran each configuration's benches side by side, each
+ngspice run on one thread (``set num_threads=1``). A run's time is read from signoff's files for
+that corner, from the write of its first file to the last write of its log, and includes the time
+it shared the cores with the other runs. Every block is its extracted layout (capacitance only) in
+every run, and the macro's loop runs on the flat extraction of the whole macro. Nothing else ran
+beside CI.
 
 .. list-table::
    :header-rows: 1
@@ -295,48 +319,34 @@ CI held two or three cores; nothing else ran beside CI.
      - Netlist
      - Time
    * - loop testbench at tt, ss_cold and ff_hot (3.01 us from power-up)
-     - extracted core
-     - 1185 s, 1165 s and 1127 s, from the start, each on one core beside seven other runs
-   * - mode testbench at tt, ss_cold and ff_hot (search for the locked vctrl, then 2.51 us)
-     - extracted core
-     - 953 s, 915 s and 935 s, started at 803 to 834 s, once every testbench of an earlier row had
-       taken its core, under its own minutes of 50
-   * - pump_mc, 30 samples (search for each sample's locked vctrl, then the pump's currents)
-     - extracted core
-     - 62 to 77 s each, 480 s from the first start to the last end
-   * - deadzone testbench at tt, ss_cold and ff_hot (search, then 35 runs of 36 ns)
-     - extracted core
-     - 386 s, 355 s and 385 s
-   * - model testbench at tt, ss_cold and ff_hot (block sweeps in ngspice in both settings, then
-       the model's runs)
-     - extracted core
-     - 231 s, 199 s and 229 s
-   * - divider and flow testbenches
-     - RTL, gates, routed layout
-     - 1 s and 59 s
-   * - spec check of ``signoff run signoff/pirl.toml`` (every bench at its corners, 30 mismatch
-       samples of pump_mc)
-     - extracted core
-     - 1770 s, as signoff reported it (1970 s in the CI run of a5dd98f, before the faster search
-       and the DC pump currents)
-   * - faults check of signoff/pirl.toml (seven faults side by side, one core each)
-     - extracted core
-     - 1071 s, as signoff reported it: the PFD fault's three deadzone runs one after another
-       (1070 s), the filter fault's lf rebuild and three model runs (627 s), the mode-logic
-       fault's cp rebuild and pump run (74 s), the others 3 to 15 s
-   * - signoff/pirl.toml, signoff/pump.toml and signoff/vco.toml, each as a whole (`make check`'s
-       build/check/NAME.time)
+     - extracted blocks and divider
+     - 1794 s, 1642 s and 1858 s, from the start
+   * - mode testbench at tt, ss_cold and ff_hot
+     - extracted blocks and divider
+     - 1461 s, 1287 s and 1372 s, started at 561 to 729 s
+   * - deadzone testbench at tt, ss_cold and ff_hot (pirl.toml, both settings)
+     - extracted blocks
+     - 452 s, 425 s and 479 s
+   * - model testbench at tt, ss_cold and ff_hot
+     - extracted blocks
+     - 162 s, 150 s and 171 s
+   * - pump_mc, 30 samples
+     - extracted blocks
+     - 41 s each on average, 325 s from the first start to the last end
+   * - spec and faults checks of signoff/pirl.toml
      - extracted
-     - 2841 s, 103 s and 13 s, side by side
-   * - whole CI (``.ci/run``: packages, divider synthesis, layout, model build, pytest, three
-       signoff runs side by side, pending list)
-     - extracted core
-     - 47 min 46 s wall time (``/usr/bin/time``), against R6's 55 minutes and over the aim of 30
-       minutes (L1)
+     - 2104 s and 1138 s, as signoff reported them; the PFD fault's rebuild and three deadzone runs
+       took 956 s one after another, the filter fault 433 s, the others 11 to 68 s
+   * - signoff/pirl.toml, macro.toml, detector.toml, pump.toml and vco.toml, each as a whole
+       (`make check`'s build/check/NAME.time)
+     - extracted; the macro flat
+     - 3243 s, 1827 s, 380 s, 145 s and 20 s, side by side
+   * - whole CI (``.ci/run``: packages, the divider's flow, layouts, model, pytest, five signoff runs
+       side by side, pending list)
+     - extracted
+     - 55 min 46 s wall time (``/usr/bin/time``), over R6's 55 minutes and the aim of 30 (L1)
 
-The spec check's runs add up to 176 core-minutes (the times above), of which the loop's and the
-mode testbench's runs are 105, so its floor on 8 cores is near 22 minutes. It took 29.5 minutes
-because the mode testbench's rows come last in the specification and signoff starts runs in the
-order of the rows. The faults check adds 18 minutes because signoff gives each of the seven faults
-8 // 7 = 1 core, so the three deadzone runs of the PFD fault go one after another while the other
-cores idle.
+The macro's one loop run on its flat extraction took about 30 minutes against the 15 to 20 that
+the plan expected, beside pirl's runs. pirl's spec check ends when its three loop runs end, about
+30 minutes, because the extracted divider and its clock tree slowed each from 19 minutes; its
+faults check then adds 19 minutes, because signoff gives each of the seven faults one core.

@@ -311,10 +311,11 @@ Stubs that balanced the detector's outputs coupled them
    a few micrometres of metal2, so up and upb carry 6.7 and 6.8 fF against 10.5 and 11.2 fF for
    dn and dnb (flat extraction of the macro). A metal4 stub on each of up and upb, over the pump
    beside that crossing, brought the four to 11.6 to 12.9 fF, but coupled up to dn by 2.7 fF and
-   upb to dnb by 2.2 fF, against 0.3 fF without them, and the macro's loop at tt then settled with
-   fb 31.4 ps ahead of ref (flat extraction, CI run stopped after the macro's configuration had
-   passed). The stubs were removed; the loads stay unequal ("Departures from the architecture, and
-   open points").
+   upb to dnb by 2.2 fF, against 0.3 fF without them. With the stubs the macro's loop at tt settled
+   with fb 31.4 ps ahead of ref (a CI run stopped after the macro's configuration had passed),
+   without them 27.6 ps ahead (CI run of 8070073), against 6.9 ps for the blocks without the
+   wiring between them. The stubs were removed; the offset that the wiring leaves is an open point
+   ("Departures from the architecture, and open points").
 
 Model
 -----
