@@ -104,8 +104,8 @@ place pfd $pfdX $pfdY
 place vco $vcoX $rowY
 place outbuf $outbufX $outbufY
 
-# rings
-foreach {net offset} {vdd 0.0 vss 3.0} {
+# rings, vdd outside and vss inside
+foreach offset [list 0.0 $vssRing] {
     set x1 $offset
     set y1 $offset
     set x2 [expr {$width - $offset}]
