@@ -3,7 +3,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN = pfd cp lf vco outbuf
 
-.PHONY: all div8 layout macro model test lock check crossings divider-path filter-values flow records
+.PHONY: all div8 layout macro model test lock check crossings divider-path filter-values flow records macro-offsets
 
 all: div8 layout model
 
@@ -83,6 +83,12 @@ records: div8 layout model
 	  status=$$?; cat build/records_narrow.log; [ $$status -eq 0 ] || exit $$status
 	python3 -m pirl.records build/records --narrow-loop build/records_narrow/spec/loop_narrow/tt --label "$(RECORDS_LABEL)"
 
+# outside ci: the mode testbench on the macro's flat extraction at the three corners, for the
+# phase offset at lock in each setting with the wiring between the blocks
+macro-offsets: div8 layout
+	signoff sim -j $(JOBS) crossings/macro.toml mode --corner tt,ss_cold,ff_hot --out build/macro_offsets \
+	  >build/macro_offsets.log 2>&1; status=$$?; cat build/macro_offsets.log; exit $$status
+
 # outside ci: the build's routed divider timed again at both corners, with its runs in build/flow_timing
 flow: div8
 	signoff sim signoff/pirl.toml flow --out build/flow_timing >build/flow_timing.log 2>&1; \
@@ -95,12 +101,18 @@ divider-path: div8
 lock: div8
 	signoff sim signoff/pirl.toml loop --corner tt
 
-# the configurations run side by side, each into its own log, which is printed whole when all are done
+# Every configuration runs side by side from the start, each into its own log, so that the long
+# runs (the loop and mode runs of pirl.toml, the macro's loop and deadzone runs) share the cores
+# from the beginning; the logs are printed whole at the end, with each one's wall time. signoff
+# starts pirl.toml's runs in the order of its rows, which puts the mode runs last; pirl.toml takes
+# PIRL_JOBS runs at a time (more than the 8 cores of the machine that CI ran on) for its mode runs
+# to start sooner.
+PIRL_JOBS = 10
 check: div8 layout model test
 	@mkdir -p build/check; rm -f build/check/*; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( start=$$(date +%s); signoff run $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; \
+	  name=$$(basename $$config .toml); jobs=; [ $$name = pirl ] && jobs="-j $(PIRL_JOBS)"; \
+	  ( start=$$(date +%s); signoff run $$jobs $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.status; \
 	    echo "$$name: signoff run took $$(( $$(date +%s) - start )) s" >build/check/$$name.time ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

@@ -20,6 +20,9 @@ rrst rstsrc rst_n 1k
 xfb clk d rst_n 0 0 vdd vdd fbq sky130_fd_sc_hd__dfrtp_2
 xfbload 0 0 fbq 0 0 vdd vdd fbload sky130_fd_sc_hd__a21oi_2
 xfbbuf fbq 0 0 vdd vdd fb sky130_fd_sc_hd__buf_4
+* the wire that fb runs on from that buffer to the detector, inside the divider and in the macro
+* (flat extraction of the macro, less the detector's and the buffer's own)
+cw_fb fb 0 6.7f
 
 * setting, 0 wide and 1 narrow
 vbw bwsrc 0 {narrow * vdd}

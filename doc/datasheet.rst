@@ -70,7 +70,9 @@ The macro is one cell of 326.34 by 109.255 um (0.0357 mm2), drawn by layout/pirl
 blocks' layouts. The pump lies along the bottom with the filter to its right, and vctrl climbs
 between them from the pump's pin to the filter's between two vss shields, with one branch to the
 ring. The divider, the detector, the ring and the output buffer stand in a row above the pump,
-fed from two metal3 straps, and the buffer's last stage sits under out at the top edge. A vdd
+fed from two metal3 straps, and the buffer's last stage sits under out at the top edge. The
+detector stands over the pump's inputs, and its four outputs reach the pump's top edge on four
+metal2 wires drawn alike, dn and dnb from its left end and up and upb from its right end. A vdd
 ring outside and a vss ring inside run around the core, with their horizontal sides in metal3 and
 their vertical sides in metal2. `make layout` writes build/layout/pirl.gds, its LEF
 (build/layout/pirl.lef) and a Verilog stub with the port list (build/layout/pirl.v, written from
@@ -108,7 +110,7 @@ The ports as the LEF gives them, in um from the macro's lower left corner:
      - input, signal
      - met4
      - top
-     - 105.95 to 106.25, 30.47 to 109.255
+     - 111.35 to 111.65, 31.91 to 109.255
    * - out
      - output, signal
      - met2
@@ -160,11 +162,12 @@ resistors and capacitors low). The other combinations of the ranges (the crossin
 Performance
 -----------
 
-Every figure below names its run. "ext" is the CI run of commit 8070073 on 2026-12-24 (`.ci/run`
+Every figure below names its run. "ext" is the CI run of commit b33dd3e on 2026-12-25 (`.ci/run`
 on a clean clone with an empty HOME, SIGNOFF PASS for every configuration), in which every block is
 its extracted layout with capacitance, the divider its routed layout, and the kit's cells in the
-testbenches are extracted from the kit's layouts. "macro" is the loop at tt in that run on the flat
-extraction of the whole macro, the wiring between the blocks included (signoff/macro.toml).
+testbenches are extracted from the kit's layouts. "macro" is signoff/macro.toml in that run, on the
+flat extraction of the whole macro with the wiring between the blocks: the loop at tt and the
+deadzone testbench at the three corners.
 "model" is the real-number model of that CI run, on the block figures that the model testbench
 measured at the same corner on the same netlists. "sch" is `signoff sim signoff/pirl.toml mode
 loop tuning pump pump_mc deadzone cpamp pnoise model --schematic -j 5` on commit 23df83d, in which
@@ -174,6 +177,12 @@ Yosys divider and the deadzone testbench's earlier fb (the flop without the flow
 "records" is `make records JOBS=3` on commit 23df83d, on the netlists of that time, with cp, lf and
 vco drawn and the rest schematics ("Records"). A blank cell is a corner that the row does not
 hold.
+
+The Dead zone row holds on the extracted blocks joined by ideal nodes (the deadzone testbench of
+signoff/pirl.toml and detector.toml) and on the flat extraction of the whole macro, with the wiring
+between the detector and the pump (signoff/macro.toml), at each corner in both settings. The
+tables below give the blocks' figures; the macro's zero crossings and slope ratios, and its phase
+offsets at lock, are in the README's results ("Dead zone and phase offset").
 
 The rows that hold in both settings, side by side:
 
@@ -192,21 +201,21 @@ The rows that hold in both settings, side by side:
    * - mode_change
      - mode.freq_error_pct (%), the largest error of a 20-cycle window from the first switch
      - at most 0.1
-     - ext 0.0142 over both switches
+     - ext 0.0138 over both switches
      -
-     - ext 0.0077 over both switches
+     - ext 0.0080 over both switches
      -
-     - ext 0.0168 over both switches
+     - ext 0.0156 over both switches
      -
    * - ripple, ripple_narrow
      - loop.ripple_mv, mode.ripple_narrow_mv (mV)
      - at most 5
-     - ext 0.211
-     - ext 0.193
-     - ext 0.214
-     - ext 0.150
-     - ext 0.175
-     - ext 0.202
+     - ext 0.273
+     - ext 0.252
+     - ext 0.285
+     - ext 0.168
+     - ext 0.232
+     - ext 0.226
    * - pump_mismatch, pump_mismatch_narrow
      - pump.mismatch_pct, mismatch_narrow_pct (%), 0.4 to 1.4 V
      - at most 5 at tt
@@ -237,12 +246,12 @@ The rows that hold in both settings, side by side:
    * - deadzone_slope, deadzone_slope_narrow
      - deadzone.slope_ratio, slope_ratio_narrow
      - at least 0.5
-     - ext 1.456
-     - ext 1.425
-     - ext 1.550
-     - ext 1.648
-     - ext 1.293
-     - ext 1.235
+     - ext 1.192
+     - ext 1.192
+     - ext 1.059
+     - ext 1.086
+     - ext 1.209
+     - ext 1.208
    * - deadzone_sign, deadzone_sign_narrow
      - deadzone.wrong_sign, wrong_sign_narrow
      - at most 0
@@ -295,10 +304,10 @@ The rows of the wide loop and of the blocks:
    * - lock_typical, lock
      - loop.freq_error_pct (%)
      - at most 0.1 (lock_typical at tt)
-     - ext 2.52e-06
-     - macro 2.74e-06
-     - ext 1.24e-05
-     - ext 1.6e-09
+     - ext 1.97e-06
+     - macro 5.21e-06
+     - ext 3.64e-06
+     - ext 1.22e-10
    * - lock_time_tt, lock_time_slow
      - loop.lock_time_ns (ns)
      - at most 3000 at tt and ss_cold
@@ -330,10 +339,10 @@ The rows of the wide loop and of the blocks:
    * - power
      - loop.power_mw (mW), wide
      - at most 2 at tt
-     - ext 1.211
-     - macro 1.233
-     - ext 1.006 (no row)
-     - ext 1.827 (no row)
+     - ext 1.213
+     - macro 1.234
+     - ext 1.007 (no row)
+     - ext 1.830 (no row)
    * - pump_buffer_stability
      - cpamp.phase_margin_deg (deg), five steering states in both settings
      - at least 60
@@ -344,10 +353,10 @@ The rows of the wide loop and of the blocks:
    * - jitter_stretch (estimate)
      - model.jitter_ps (ps), wide
      - stretch: at most 10
-     - model 4.01
+     - model 3.99
      -
-     - model 4.13
-     - model 2.89
+     - model 4.12
+     - model 2.91
 
 On the schematic (sch), every row of both settings is met at every corner, and the model
 testbench ran at ff_hot, where the schematic locks at 0.734 V: its fine tuning steps now follow the
@@ -430,39 +439,39 @@ Other figures of the CI run, which no row holds:
      - 9.943, 9.996
      - 10.056, 10.011
    * - reset delay and skew, deadzone testbench (ps)
-     - 181.8, -3.2
-     - 249.0, 36.1
-     - 138.1, -10.2
+     - 184.0, -13.5
+     - 271.5, 25.1
+     - 139.5, -19.4
    * - zero crossing of the net charge, wide and narrow (ps)
-     - -4.26, -11.90
-     - -9.27, -5.49
-     - -3.47, -12.50
+     - 4.70, 1.85
+     - 5.72, 16.4
+     - -1.13, -6.73
    * - phase offset, ref to fb, loop testbench at lock (ps)
-     - -6.86
-     - -16.57
-     - -9.47
+     - 10.28
+     - 11.39
+     - -1.28
    * - phase offset, ref to fb, mode testbench: wide before the first switch, narrow, wide after
        the second (ps)
-     - -6.2, -22.7, -6.8
-     - -16.3, -22.0, -16.5
-     - -10.0, -29.9, -9.4
+     - 11.1, -1.6, 10.3
+     - 11.3, 8.9, 11.4
+     - -1.9, -16.5, -1.3
    * - peak excursion of vctrl, averaged over each VCO period, at the switch to narrow and back
        (mV)
-     - -1.91, -0.48
-     - -1.51, -0.62
-     - -2.28, -0.53
+     - -2.00, -0.33
+     - -1.57, -0.70
+     - -2.32, -0.49
    * - largest 20-cycle error after the first switch in the model's own mode run (%)
-     - 0.0061
-     - 0.0058
-     - 0.0039
+     - 0.0060
+     - 0.0065
+     - 0.0037
    * - ring maximum at vctrl = vdd (MHz)
      - 854.7
      - 571.4
      - 1103.2
    * - 50 MHz spur on out's edge timing, wide (dBc)
-     - -70.8
-     - -69.5
-     - -67.5
+     - -70.7
+     - -70.2
+     - -65.2
    * - duty cycle of out (%)
      - 49.4
      - 49.8
@@ -483,7 +492,7 @@ must therefore fall between about 0.7 and 1.25 V at the slow corner. The ring lo
 0.938 V at tt, 1.074 V at ss_cold and 0.846 V at ff_hot, which leaves about 0.18 V to the pump's
 ceiling at ss_cold. The narrow setting moves none of this, because the two-unit branch keeps its
 mirror, cascode and switch node at the same voltages while it sends its currents to the dump node,
-and the locked vctrl differs between the settings by 0.1 mV or less (mode testbench).
+and the locked vctrl differs between the settings by 0.03 mV or less (mode testbench).
 
 The tuning range follows from where the lock has to sit. The inverters' own delay does not tune
 and grows at the slow corner, so the transmission gates set about two thirds of the period at
@@ -496,11 +505,11 @@ of 1.337 ns in ss_n40C_1v60 allows, while the ring still reaches 541.7 MHz at 1.
 
 The reset delay sets how long both pump currents flow together at zero phase error. It must be
 long enough that both switches turn fully on before the reset ends, or a dead zone opens. The
-net charge's slope within 10 ps of zero is 1.29 to 1.55 times its slope at 100 ps in the wide setting
-and 1.24 to 1.65 in the narrow one, so there is none. It must also be short enough that the charge of the
+net charge's slope within 10 ps of zero is 1.06 to 1.21 times its slope at 100 ps in the wide setting
+and 1.09 to 1.21 in the narrow one, so there is none. It must also be short enough that the charge of the
 current mismatch and of the up and dn skew stays small against the detector's gain. The reset
-chain's delay grows from 181.8 ps at tt to 249.0 ps at ss_cold, under 300 ps, and the net charge crosses zero
-within 9.3 ps of zero offset in the wide setting and within 12.5 ps in the narrow one, where the same
+chain's delay grows from 184.0 ps at tt to 271.5 ps at ss_cold, under 300 ps, and the net charge crosses zero
+within 5.7 ps of zero offset in the wide setting and within 16.4 ps in the narrow one, where the same
 charge of the switches weighs three times as much against a third of the current.
 
 The detector balances the pump at its own thresholds, not at the mid-supply crossings of its
@@ -509,10 +518,10 @@ last flop, a dfrtp_2: with the kit's dfrtp_1 there, whose output at ss_cold rise
 20 to 80% with a slow tail, the loop settled with fb 24.8 ps ahead of ref at ss_cold in the
 drawn-core landing, against a zero crossing of -1.04 ps in a deadzone testbench that drove fb
 from a 100 ps source. The deadzone testbench now drives fb from the divider's own flop with its
-a21oi load, and the loop's phase offset at lock (-16.57 ps at ss_cold) matches the testbench's zero
-crossing (-9.27 ps). The ripple that the reset pulses leave on vctrl, averaged over each VCO
-period, is 0.17 to 0.21 mV at lock in the wide setting and 0.19 to 0.15 mV in the narrow one, against the
-5 mV rows.
+a21oi load, and the loop's phase offset at lock (11.39 ps at ss_cold) lies within 6 ps of the
+testbench's zero crossing (5.72 ps). The ripple that the reset pulses leave on vctrl, averaged over
+each VCO period, is 0.23 to 0.29 mV at lock in the wide setting and 0.17 to 0.25 mV in the narrow
+one, against the 5 mV rows.
 
 The second setting
 ------------------
@@ -540,9 +549,9 @@ and 4.16 ps rms in the narrow one at tt, ss_cold and ff_hot (mean of 20 seeds, "
 Plots
 -----
 
-Every plot below is drawn by scripts/figures.py from the CI run of commit 8070073 named in its
+Every plot below is drawn by scripts/figures.py from the CI run of commit b33dd3e named in its
 title. The macro's picture ("Macro") is drawn by scripts/layout_png.py from the GDS of `make
-layout` at commit 8070073.
+layout` at commit 1a3fd72, whose layout is that of the ext run.
 
 The tuning curves of the loaded ring at the three corners, from the model testbench's sweep
 (100 mV steps, and 20 mV steps around each corner's lock), with the tuning rows' bounds:
@@ -581,8 +590,9 @@ Not run in CI, or not run at all:
 - The narrow loop from power-up on transistors. CI runs the mode testbench, which starts locked
   from a precharged filter; the transistors' narrow lock from power-up is in "Records" at tt.
 - Extraction is capacitance only: no wire in a block or between the blocks has resistance. The
-  wiring between the blocks is simulated only in the macro's loop at tt, on its flat extraction;
-  every other testbench runs on the extracted blocks joined by ideal nodes.
+  wiring between the blocks is simulated in the macro's loop at tt and its deadzone testbench at
+  the three corners, on its flat extraction; every other testbench runs on the extracted blocks
+  joined by ideal nodes.
 - The crossings of the specified ranges run outside CI (`make crossings`, "Crossings").
 - The model's seeds, tuning linearity and long spectrum run outside CI (`make records`,
   "Records").

@@ -141,8 +141,10 @@ PFD charge at zero offset under mismatch
 Phase offset in the narrow setting
    The narrow setting settles with fb further ahead of ref than the wide one (mode testbench, in
    the README's run), because the switches' own charge, which the detector's tuning leaves near
-   zero in the wide setting, weighs three times as much against a third of the current. No row
-   holds the static phase offset; the deadzone rows of both settings hold its sign and slope.
+   zero in the wide setting, weighs three times as much against a third of the current. A locked
+   loop sits where the net charge per reference cycle crosses zero, so the sign clause of the Dead
+   zone row holds the static phase offset within 25 ps in each setting, on the blocks
+   (signoff/pirl.toml and detector.toml) and on the macro (signoff/macro.toml).
 
 Mode signal beside vctrl at the level above
    bwb swings the whole supply at a change of setting, and 4.9 fF of coupling to vctrl in the
@@ -166,16 +168,20 @@ What the macro leaves out
    not that the supply and substrate of a sensor's top level are quiet enough.
 
 Detector outputs at the level above
-   dn and dnb reach the pump's bottom pins by crossing the pump in metal4, and up and upb reach its
-   top pins in metal2, so up and upb carry 6.7 and 6.8 fF against 10.5 and 11.2 fF for dn and dnb
-   (flat extraction of the macro, their pins' gates excluded). dn's edges are therefore later at
-   the pump than up's, and the macro's loop at tt settles with fb 27.6 ps ahead of ref, where the
-   blocks without the wiring between them settle 6.9 ps ahead (loop testbenches at tt, CI run of
-   8070073). No row holds the static phase offset, and the deadzone rows hold its sign and slope on
-   the blocks, not with this wiring. Stubs that balanced the loads coupled the outputs to each
-   other and moved the offset further (design failures, "Stubs that balanced the detector's
-   outputs coupled them"). The open fix is a drawing in which both pairs reach the pump alike, for
-   example with the detector's outputs all on one side of the pump.
+   The pump takes all four of the detector's outputs on its top edge, in the order dnb, dn, up,
+   upb, and the macro joins them by four metal2 wires of the same shape on two tracks above the
+   straps, dn and dnb from the detector's left end and up and upb from its right end, so that no
+   two of them cross. Each output carries 6.8 to 6.9 fF of wire in the macro, 2.2 to 2.3 fF more
+   than the two blocks hold, and fb carries 9.5 fF, 6.7 fF more than the detector and the divider's
+   buffer hold (flat extraction of the macro, gates excluded). The deadzone testbench of pirl.toml
+   and detector.toml loads fb with those 6.7 fF and joins the four outputs by ideal nodes, which
+   moves the balance by under 1 ps per femtofarad of their wire. The macro's configuration holds
+   the three clauses of the Dead zone row in both settings on the flat extraction of the whole
+   macro, with every wire, at each corner's locked vctrl (its deadzone testbench holds vctrl
+   through a probe port). The crossings of both testbenches and the phase offsets of the macro's
+   mode testbench (`make macro-offsets`) are in the README's results. The
+   testbench of the blocks carries fb's wire as a capacitor taken from the macro, so a change of
+   the divider's route or of the top cell's fb wire needs the macro's run to hold it.
 
 Pump's sense input
    The pump's sense input is joined to its dump node at the level above by a metal5 wire over the

@@ -218,7 +218,7 @@ drawn.
        clkbuf_8 of the clock tree, the buf_2 on rst_n, the buf_4 on fb and the resized a21oi_2. The
        loop, LVS and the gate-level reset test use that netlist, and the flow testbench times the
        same routed result instead of running the flow again.
-     - macro.toml's LVS (match, CI run of $COMMIT); divider_reset on the flow's netlist (divider
+     - macro.toml's LVS (match, CI run of b33dd3e); divider_reset on the flow's netlist (divider
        testbench, 0 unknown outputs, same run); the flow testbench's rows on the build's result
    * - M4
      - Once pfd is drawn, pirl.toml simulates its extracted GDS, so the planted PFD fault, which
@@ -227,8 +227,8 @@ drawn.
      - tests/faults/pfd_outputs_swapped.patch patches ip/pfd.spice and layout/pfd.tcl alike, so the
        patched drawing still matches the patched schematic in LVS, and its build remakes
        build/layout/pfd.gds alone (`make -B build/layout/pfd.gds`).
-     - the faults check of signoff/pirl.toml (deadzone_sign failed under the fault, CI run of
-       $COMMIT)
+     - the faults check of signoff/detector.toml (deadzone_sign failed under the fault, CI run of
+       b33dd3e)
    * - M5
      - A mode testbench from power-up through both switches would take about 21 minutes a corner
        and bring CI to 75 to 80 minutes.
@@ -256,22 +256,20 @@ datasheet as built).
    * - L1
      - CI took 37 min 23 s against the aim of 30, the faults check alone 972 s.
      - medium
-     - `make check` runs the three configurations side by side and records each one's wall time.
+     - `make check` runs every configuration side by side and records each one's wall time.
        The filter fault's build remakes lf alone and the new mode-logic fault's cp alone. The new
        fault is aimed at pump_mismatch, a row of one corner whose testbench runs in seconds. The
        model testbench runs its tuning sweep in two sessions (coarse, then fine around the lock).
        The command testbenches find the locked vctrl by false position in 7 or 8 probes of the
        ring instead of 12 halvings, and solve the pump's currents at lock as DC operating points
        instead of an 800 ns transient (the same currents to five digits, the same pump_mc figures
-       to four). Not met: the CI run of 8070073, with every block drawn and the detector's and
-       the macro's configurations beside the others, took 55 min 46 s (47 min 46 s for 1dee479,
-       before the macro). signoff/pirl.toml took 3243 s of it. The causes lie in signoff's
-       scheduling, which the project does not change, and in the drawn divider. signoff starts the
-       runs in the order of the specification's rows, so the mode testbench's runs, whose rows come
-       last, start only once the block testbenches have taken their cores; its faults check gives
-       each of the seven faults one core (8 cores over 7 faults), so the PFD fault's three deadzone
-       runs go one after another; and the loop testbench, now with the extracted divider and its
-       clock tree, takes about 27 minutes a corner where it took 19.
+       to four). The PFD fault runs in detector.toml, where its three deadzone runs go side by
+       side, and pirl.toml takes 10 runs at a time so that its mode runs start sooner. Not met: the
+       CI run of b33dd3e, with the macro's deadzone testbench beside the rest, took 1 h 30 min 57 s
+       (55 min 46 s for 8070073 the day before). signoff/pirl.toml took 5337 s of it. On that day
+       a run took about twice its time alone with the cores full, and a loop run about 80 minutes.
+       signoff starts pirl.toml's runs in the order of the specification's rows, which puts the
+       mode runs last, and runs the faults after every other check.
      - CI wall time and each configuration's time, below (open, with its causes)
    * - L2
      - The loop's phase offset at lock was -24.8 ps at ss_cold, while the deadzone testbench put the
@@ -299,18 +297,39 @@ datasheet as built).
        and ff_hot for the floors).
      - reading of ip/vco.spice against the README's tuning figures
 
+The drawn macro
+---------------
+
+A simulation of the landed macro's flat extraction with vctrl held found the failing case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The drawn macro's net charge crossed zero at -55 ps at ss_cold, two wrong signs beyond 25 ps.
+     - high
+     - All four pump inputs on its top edge, 1.4/2.8 um final inverters, fb's wire in the
+       testbench, mn_upd 0.84 um.
+     - macro.toml's deadzone rows
+
 Run times
 ---------
 
-Measured in one run: `.ci/run` on a clean clone of commit 8070073 on 2026-12-24 with an empty HOME,
-on this machine's 8 cores. `make check` built the divider (its flow, 1.2 minutes), the layouts and
-the model, ran pytest, and then ran signoff on signoff/pirl.toml, detector.toml, macro.toml,
-pump.toml and vco.toml side by side; signoff ran each configuration's benches side by side, each
-ngspice run on one thread (``set num_threads=1``). A run's time is read from signoff's files for
-that corner, from the write of its first file to the last write of its log, and includes the time
-it shared the cores with the other runs. Every block is its extracted layout (capacitance only) in
-every run, and the macro's loop runs on the flat extraction of the whole macro. Nothing else ran
-beside CI.
+Measured in one run: `.ci/run` on a clean clone of commit b33dd3e on 2026-12-25 with an empty HOME,
+on this machine's 8 cores. `make check` built the divider (its flow), the layouts and the model,
+ran pytest, and then ran signoff on signoff/pirl.toml (10 runs at a time), detector.toml,
+macro.toml, pump.toml and vco.toml side by side; signoff ran each configuration's benches side by
+side, each ngspice run on one thread (``set num_threads=1``). A run's time is read from signoff's
+files for that corner, from the write of its first file to the last write of its log, and includes
+the time it shared the cores with the other runs. Every block is its extracted layout (capacitance
+only) in every run, and the macro's loop and deadzone testbenches run on the flat extraction of
+the whole macro. Nothing else ran beside CI.
 
 .. list-table::
    :header-rows: 1
@@ -320,33 +339,40 @@ beside CI.
      - Time
    * - loop testbench at tt, ss_cold and ff_hot (3.01 us from power-up)
      - extracted blocks and divider
-     - 1794 s, 1642 s and 1858 s, from the start
+     - 4792 s, 4728 s and 4811 s, from the start
    * - mode testbench at tt, ss_cold and ff_hot
      - extracted blocks and divider
-     - 1461 s, 1287 s and 1372 s, started at 561 to 729 s
+     - 3990 s, 3685 s and 3795 s, started at 595 to 997 s
    * - deadzone testbench at tt, ss_cold and ff_hot (pirl.toml, both settings)
      - extracted blocks
-     - 452 s, 425 s and 479 s
+     - 1735 s, 1667 s and 1772 s
+   * - deadzone testbench of detector.toml (wide), and the PFD fault's runs of it
+     - extracted blocks
+     - 930 s, 867 s and 981 s; the fault's 959 s, 908 s and 1026 s, side by side
    * - model testbench at tt, ss_cold and ff_hot
      - extracted blocks
-     - 162 s, 150 s and 171 s
+     - 461 s, 414 s and 475 s
    * - pump_mc, 30 samples
      - extracted blocks
-     - 41 s each on average, 325 s from the first start to the last end
+     - 80 s each on average, 450 s from the first start to the last end
+   * - macro's loop at tt and its deadzone testbench at tt, ss_cold and ff_hot
+     - the macro's flat extraction
+     - 4800 s; 2955 s, 2794 s and 3028 s
    * - spec and faults checks of signoff/pirl.toml
      - extracted
-     - 2104 s and 1138 s, as signoff reported them; the PFD fault's rebuild and three deadzone runs
-       took 956 s one after another, the filter fault 433 s, the others 11 to 68 s
+     - 4824 s and 513 s, as signoff reported them; the filter fault's model runs took 171 to 325 s
+       a corner
    * - signoff/pirl.toml, macro.toml, detector.toml, pump.toml and vco.toml, each as a whole
        (`make check`'s build/check/NAME.time)
      - extracted; the macro flat
-     - 3243 s, 1827 s, 380 s, 145 s and 20 s, side by side
+     - 5337 s, 4818 s, 2041 s, 371 s and 36 s, side by side
    * - whole CI (``.ci/run``: packages, the divider's flow, layouts, model, pytest, five signoff runs
        side by side, pending list)
      - extracted
-     - 55 min 46 s wall time (``/usr/bin/time``), over R6's 55 minutes and the aim of 30 (L1)
+     - 1 h 30 min 57 s wall time (``/usr/bin/time``), over R6's 55 minutes and the aim of 30 (L1)
 
-The macro's one loop run on its flat extraction took about 30 minutes against the 15 to 20 that
-the plan expected, beside pirl's runs. pirl's spec check ends when its three loop runs end, about
-30 minutes, because the extracted divider and its clock tree slowed each from 19 minutes; its
-faults check then adds 19 minutes, because signoff gives each of the seven faults one core.
+On this machine that day a 200 ns piece of the tt loop took 94 s alone, 106 s with two side by
+side, 131 to 134 s with four and 169 to 225 s with eight, and the whole tt loop 1708 s beside one
+other run: with the cores full each run took about twice its time alone, and the long runs of
+pirl.toml and macro.toml, which start together, set the CI time (design failures, "Loop runs
+stopped at their time limit in CI").

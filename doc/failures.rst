@@ -307,15 +307,39 @@ Straps beside the pump's MIM capacitor
    straps moved up by 0.5 um.
 
 Stubs that balanced the detector's outputs coupled them
-   dn and dnb cross the pump in metal4 to its bottom pins, while up and upb reach its top pins in
-   a few micrometres of metal2, so up and upb carry 6.7 and 6.8 fF against 10.5 and 11.2 fF for
-   dn and dnb (flat extraction of the macro). A metal4 stub on each of up and upb, over the pump
-   beside that crossing, brought the four to 11.6 to 12.9 fF, but coupled up to dn by 2.7 fF and
-   upb to dnb by 2.2 fF, against 0.3 fF without them. With the stubs the macro's loop at tt settled
-   with fb 31.4 ps ahead of ref (a CI run stopped after the macro's configuration had passed),
-   without them 27.6 ps ahead (CI run of 8070073), against 6.9 ps for the blocks without the
-   wiring between them. The stubs were removed; the offset that the wiring leaves is an open point
-   ("Departures from the architecture, and open points").
+   In the first macro dn and dnb crossed the pump in metal4 to its bottom pins, while up and upb
+   reached its top pins in a few micrometres of metal2, so up and upb carried 6.7 and 6.8 fF against
+   10.5 and 11.2 fF for dn and dnb (flat extraction of the macro). A metal4 stub on each of up and
+   upb, over the pump beside that crossing, brought the four to 11.6 to 12.9 fF, but coupled up to
+   dn by 2.7 fF and upb to dnb by 2.2 fF, against 0.3 fF without them. With the stubs the macro's
+   loop at tt settled with fb 31.4 ps ahead of ref (a CI run stopped after the macro's configuration
+   had passed), without them 27.6 ps ahead (CI run of 8070073), against 6.9 ps for the blocks
+   without the wiring between them. The stubs were removed, and the next entry mends the cause.
+
+Dead-zone sign of the drawn macro
+   On the flat extraction of the first macro the net charge per reference cycle crossed zero at
+   -55.2 ps at ss_cold in the wide setting and at -61.0 ps in the narrow one, with the wrong sign at
+   -50 and -25 ps in both, where the detector and pump joined by ideal nodes crossed at -9.3 ps
+   (deadzone testbench of macro.toml, vctrl held through a probe port). The macro's loop had
+   settled where its charge crosses zero, with fb 27.6 ps ahead at tt, and no row had looked
+   at the detector with its wiring. Three causes added up, each measured with the deadzone
+   testbench of the blocks and capacitors for the macro's wiring. The final inverters of 1/1.4 um
+   rise more slowly than they fall, so each femtofarad on an output widened the up pulse against
+   the dn pulse, by about 3 ps of offset per femtofarad at ss_cold. dn and dnb carried 5.3 and
+   6.0 fF more wire than the blocks hold, up and upb 2.8 fF more. fb, which the testbench drove
+   from the divider's buffer with no wire, carries 6.7 fF inside the divider and in the macro, and
+   its slower edge sets the fb flip-flop later, by a further 4 to 14 ps.
+
+   The pump now takes all four outputs on its top edge and the macro joins them by four metal2
+   wires drawn alike, 6.8 to 6.9 fF each in all. The final inverters are 1.4/2.8 um, under 1 ps per
+   femtofarad at every corner, and the deadzone testbench loads fb with its 6.7 fF. With these
+   alone the macro crossed at -10.1, -16.1 and -13.4 ps in the wide setting and -16.1, -9.3 and
+   -22.9 ps in the narrow one at tt, ss_cold and ff_hot, within 2.1 ps of the sign clause at
+   ff_hot. On the blocks with the wiring as capacitors, mp_dnd at 3.0 um, the most its column
+   takes, moved the crossings by only 3 to 7 ps, and mn_upd at 0.7 um with it by 29 to 47 ps, with
+   a wrong sign at ss_cold. mn_upd at 0.84 um, which starts the up current later, puts the
+   macro's crossings at +3.9, +0.8 and +0.3 ps (wide) and -2.3, +6.0 and -8.3 ps (narrow). These
+   are design runs of the macro's deadzone testbench; the README gives the CI run's.
 
 Model
 -----
@@ -416,3 +440,54 @@ CI over its aim with the mode testbench
    commit 1dee479 then took 47 min 46 s: pump_mc samples of 62 to 77 s, the mode testbench's runs
    from 803 s, a spec check of 1770 s and a faults check of 1071 s. The order of the runs and the
    faults' cores are signoff's; the CI time that remains is in "Design review" (L1).
+
+Loop runs stopped at their time limit in CI
+   In the first CI run with the macro's deadzone testbench (a clean clone of commit 95e2213), every
+   configuration ran its benches on all 8 cores, so about sixteen ngspice runs shared them. The
+   three loop runs of pirl.toml and the macro's loop at tt, which took 27 to 31 minutes a corner
+   before, were stopped by signoff at their 60 minutes; the run was stopped after the macro's
+   configuration had failed (64 min). Commit 2c41568 gave pirl.toml 6 cores, macro.toml 4 and each
+   of the others one, and its CI did not end within the 7200 s that CI allows: signoff starts the
+   mode testbench's runs only when a core is free beside the loop runs, and with six cores none had
+   started 27 minutes in. The macro's deadzone testbench also swept each setting twice on the flat
+   extraction, and 460 ns of a sweep took 318 s alone on one core. Commit 49bf02d swept each
+   setting once, read at the lags it measures (fb within 2.5 ps of each offset), and gave pirl.toml
+   all 8 cores again. In its CI (macro.toml 4 cores, the others one) the loop runs of pirl and the
+   macro again stopped at 60 minutes, and the macro's deadzone run at ff_hot at its 60, because the
+   three deadzone runs on the flat extraction (55 to 60 minutes each there) and the detector's three
+   runs one after another on one core (54 minutes) shared the cores with the loop runs throughout.
+   Commit 210287d gave macro.toml 2 cores (its loop and one deadzone run at a time) and the others
+   all 8, and the loop runs of pirl and the macro again stopped at 60 minutes, with about 2800 s
+   of processor time each: with the flat extraction's runs beside them each run went slower for
+   the same processor time, while the same macro run alone took 36 s against 39 s that morning.
+   make check now runs every configuration but the macro's side by side, and the macro's alone
+   after them, and the macro's deadzone runs 90 minutes. The CI of b44b42f, so arranged, was
+   stopped after 3259 s of its loop runs, which had used about 2950 s of processor time and had
+   not ended. A 600 ns piece of the loop at tt took 470 s alone, four such runs side by side, and
+   the same within 5% with the detector and the pump of the landed macro in place of today's, so a
+   loop run costs about 2350 s a corner on this machine on 2026-12-25 whatever the detector. The
+   same testbenches ran more slowly here than in the CI of 8070073 on 2026-12-24: pump_mc samples
+   62 to 78 s against 41 s, the deadzone testbench 920 s against 452 s, a loop run over 3200 s
+   against 1642 to 1858 s.
+   On the evening of 2026-12-25 a 200 ns piece of the tt loop took 94 s alone here, 106 s with two
+   side by side, 131 to 134 s with four and 169 to 225 s with eight, and the whole tt loop took
+   1708 s beside one other run: with the cores full, a run takes about twice its time alone. The
+   CI of febb7b1 ran all five configurations side by side from the start, pirl.toml with 10 runs
+   at a time, and the PFD fault in detector.toml, where its three runs went side by side (its
+   faults check 944 s). The loop runs of pirl and the macro were again stopped at 60 minutes,
+   after 2050 to 2065 s of processor time, and the run was stopped at 62 min 48 s. A largest step
+   of 20 ps in place of 10 ps took the tt loop from 1708 to 1050 s, but moved ripple_mv from 0.2731
+   to 0.2323 mV and the phase offset from 10.28 to 13.59 ps, so the loop keeps its 10 ps. The loop
+   and the macro's deadzone runs now stop after 120 minutes and the mode runs after 100, a
+   time-out for a run that hangs rather than a bound on a run beside the others.
+   The CI of b33dd3e, so set, passed in 1 h 30 min 57 s, every configuration SIGNOFF PASS: its
+   loop runs took 4728 to 4811 s a corner and the macro's loop 4800 s ("Design review", Run
+   times).
+
+Phase of ref while fb was timed
+   The macro's deadzone testbench first timed fb with ref at the phase that the release of the
+   divider left, 311 ps ahead of fb at ss_cold, and placed the sweep's ref edges on that period.
+   The detector's pulses pull fb's period by about 0.1 ps, and by a different amount at each phase
+   between the two, so the first sweep missed its offsets by up to 1.7 ps and had to be run again.
+   The ring's probes now run the divider, and fb is timed with ref on the edges of the last probe,
+   within 10 ps of fb, which brought the first sweep within 0.6 ps at ss_cold.

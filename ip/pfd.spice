@@ -87,8 +87,9 @@ mp_rst rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * up outputs
 * upb leaves through two inverters and up through the transmission gate and one
 * inverter, so both outputs have the same final stage and load.
-* 1 and 2 um, drives the two output paths
-mn_upd up_drive state_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Drives the two output paths. The nmos's falling edge starts the up current, and at 0.84 um
+* it balances the dn path with the wiring of the macro on fb and on the four outputs.
+mn_upd up_drive state_ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 mp_upd up_drive state_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Sized against the transmission gate below for equal delay at all three corners.
 * The pmos is 2 um, not 1.5, because the drawn cell's wiring left upb falling
@@ -99,27 +100,28 @@ mp_upbp upb_pre up_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * always on, matches the inverter above
 mn_upp up_pre vdd up_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_upp up_pre vss up_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* equal final inverters, 5 fF and a switch gate each
-mn_up up up_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mp_up up up_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-mn_upb upb upb_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mp_upb upb upb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* Equal final inverters, each into the pump's input inverter and about 7 fF of wire in the macro.
+* At 1.4/2.8 um an output rises about as fast as it falls, so a femtofarad of wire moves the
+* balance by under 1 ps at every corner.
+mn_up up up_pre vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+mp_up up up_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+mn_upb upb upb_pre vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+mp_upb upb upb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * dn outputs
 * The down side has one inverter more than the up side, so dn leaves through the
 * inverter path and dnb through the transmission gate, the reverse of up and upb.
 * The switch to vctrl of each pump is then driven by the inverter path and the
 * dump switch by the transmission gate.
-* 1 and 2 um, as up_drive
+* 1 and 2 um, drives the two output paths
 mn_dnbuf dn_buffer state_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnbuf dn_buffer state_fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The pmos sets when dn_drive rises, which starts the pump's down current. It
-* offsets the charge that the steering switches and their drive gates leave at
-* zero phase. On the extracted pfd and pump, with fb from the divider's flop
-* and its output buffer, that is +0.21, +0.48 and +0.15 fC at tt, ss_cold and
-* ff_hot in the wide setting and +0.18, +0.11 and +0.16 fC in the narrow one,
-* so check the net charge at zero offset after any change to the outputs, their
-* wiring, the reset chain or the pump's drive.
+* The pmos sets when dn_drive rises, which starts the pump's down current, as
+* mn_upd starts the up current. The two offset the charge that the steering
+* switches and their drive gates leave at zero phase, and the wiring of the
+* macro, so check the macro's net charge at zero offset (its deadzone
+* testbench) after any change to the outputs, their wiring, the reset chain,
+* the divider's fb or the pump's drive.
 mn_dnd dn_drive dn_buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnd dn_drive dn_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * same as the up side, where dn fell 14 ps after dnb rose with a 1.5 um pmos
@@ -127,9 +129,9 @@ mn_dnp dn_pre dn_drive vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=
 mp_dnp dn_pre dn_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 mn_dnbp dnb_pre vdd dn_drive vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mp_dnbp dnb_pre vss dn_drive vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* equal final inverters, 5 fF and a switch gate each
-mn_dn dn dn_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mp_dn dn dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-mn_dnb dnb dnb_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mp_dnb dnb dnb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* equal final inverters, as on the up side
+mn_dn dn dn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+mp_dn dn dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+mn_dnb dnb dnb_pre vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+mp_dnb dnb dnb_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 .ends

@@ -648,11 +648,11 @@ foreach branch {1 2} {
 }
 
 # input inverters
-# up and upb come down from the top edge and dn and dnb up from the bottom edge on
-# metal3, each to the inverter between the branches that makes its complement for the
-# drive gates.
-foreach {name input output x edge} [list iupb up upb 82.9 $top idnb dn dnb 84.2 $bottom \
-        iup upb up 85.5 $top idn dnb dn 86.8 $bottom] {
+# All four of the detector's outputs come down from the top edge on metal3, each to the
+# inverter between the branches that makes its complement for the drive gates. The
+# order (dnb dn up upb) faces the detector's pins, so no wire of the level above crosses
+# another.
+foreach {name input output x} {idn dnb dn 82.9 idnb dn dnb 84.2 iupb up upb 85.5 iup upb up 86.8} {
     mos pfet_01v8 ${name}p 2 0.15 1 $x [expr {$pBottom + 1.0}]
     mos nfet_01v8 ${name}n 1 0.15 1 $x [expr {$nTop - 0.5}]
     set padY [gatey ${name}p bottom]
@@ -662,7 +662,7 @@ foreach {name input output x edge} [list iupb up upb 82.9 $top idnb dn dnb 84.2 
     vwire metal1 $inputX($input) $inputY $padY 0.29
     via1 $inputX($input) $inputY
     via2 $inputX($input) $inputY h
-    vwire metal3 $inputX($input) $inputY $edge 0.3
+    vwire metal3 $inputX($input) $inputY $top 0.3
     set outX [strip ${name}p 1]
     vwire metal1 $outX $nTop $pBottom
     via1 $outX $busY($output)
@@ -794,10 +794,8 @@ pin vctrl metal2 [expr {$right - 0.5}] [expr {$vctrlY - 0.13}] $right [expr {$vc
 pin bwb metal2 [expr {$right - 0.5}] [expr {$bwbY - 0.13}] $right [expr {$bwbY + 0.13}]
 pin dump metal2 [expr {86.5 + $shift}] [expr {$dumpY - 0.13}] [expr {87.5 + $shift}] [expr {$dumpY + 0.13}]
 pin sense metal2 [finger xmab 1] 2.645 [finger xmab 2] 2.905
-foreach {net x edge} [list up $inputX(up) $top upb $inputX(upb) $top dn $inputX(dn) $bottom dnb $inputX(dnb) $bottom \
-        bw [expr {$inverterX(1) - 0.5}] $top] {
-    set y [expr {$edge == $top ? $top - 0.5 : $bottom + 0.5}]
-    pin $net metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $edge
+foreach {net x} [list up $inputX(up) upb $inputX(upb) dn $inputX(dn) dnb $inputX(dnb) bw [expr {$inverterX(1) - 0.5}]] {
+    pin $net metal3 [expr {$x - 0.15}] [expr {$top - 0.5}] [expr {$x + 0.15}] $top
 }
 pin nbias metal2 30.0 [expr {$nbiasY - 0.13}] 31.0 [expr {$nbiasY + 0.13}]
 pin pcasc metal2 30.0 [expr {$pcascY - 0.13}] 31.0 [expr {$pcascY + 0.13}]

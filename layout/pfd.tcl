@@ -74,9 +74,9 @@ array set size {
     mp_hold 0.42 mp_state 2
     mn_nand_ref 1.6 mn_nand_fb 1.6 mp_nand_ref 0.84 mp_nand_fb 0.84 mn_delay1 0.65 mp_delay1 2.8
     mn_delay2 1.6 mp_delay2 0.84 mn_rst 0.42 mp_rst 0.84
-    mn_upd 1 mp_upd 2 mn_upbp 1.2 mp_upbp 2 mn_upp 1 mp_upp 1.3 mn_up 1 mp_up 1.4 mn_upb 1 mp_upb 1.4
+    mn_upd 0.84 mp_upd 2 mn_upbp 1.2 mp_upbp 2 mn_upp 1 mp_upp 1.3 mn_up 1.4 mp_up 2.8 mn_upb 1.4 mp_upb 2.8
     mn_dnbuf 1 mp_dnbuf 2 mn_dnd 1 mp_dnd 2.8 mn_dnp 1.2 mp_dnp 2 mn_dnbp 1 mp_dnbp 1.3
-    mn_dn 1 mp_dn 1.4 mn_dnb 1 mp_dnb 1.4
+    mn_dn 1.4 mp_dn 2.8 mn_dnb 1.4 mp_dnb 2.8
 }
 
 # channel tracks, shared by a net of the ref half and its mirror image

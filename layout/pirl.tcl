@@ -88,7 +88,7 @@ set vddStrapY [expr {$cpTop + 1.5}]
 set vssStrapY [expr {$vddStrapY + 1.2}]
 set rowY [expr {$vssStrapY + 1.75}]
 set channelLow [expr {$vssStrapY + 1.45}]
-set channelHigh [expr {$channelLow + 1.1}]
+set channelHigh [expr {$channelLow + 1.95}]
 set pfdX 73.3
 set pfdY [expr {$rowY + 2.5}]
 set vcoX 140.1
@@ -241,25 +241,18 @@ box values [expr {$fbTurnX - 0.15}] [expr {$fbY + 1.0}] [expr {$fbTurnX + 0.15}]
 label fb c metal3
 
 # detector outputs
-# up and upb reach the pump's top pins in metal2, dn and dnb its bottom pins in metal4
-# over the pump. Each pair turns at the same two heights of the channel above the straps.
-foreach {net pfdPin cpPin edge layer turnY} [list \
-        up 32.88 82.4 18.78 metal2 $channelHigh upb 34.32 85.0 18.78 metal2 $channelLow \
-        dn 3.32 83.7 -4.78 metal3 $channelHigh dnb 1.88 86.3 -4.78 metal3 $channelLow] {
+# All four reach the pump's top pins in metal2 on two tracks of the channel above the
+# straps. dn and dnb come from the detector's left end and up and upb from its right
+# end, each pair turning down at the pins nearer its own side, so no two wires cross
+# and the four are drawn alike.
+foreach {net pfdPin cpPin turnY} [list dnb 1.88 82.4 $channelLow dn 3.32 83.7 $channelHigh \
+        up 32.88 85.0 $channelHigh upb 34.32 86.3 $channelLow] {
     lassign [at pfd $pfdPin 0.0] fromX fromY
-    lassign [at cp $cpPin [expr {$edge > 0 ? $edge - 0.25 : $edge + 0.25}]] toX toY
+    lassign [at cp $cpPin 18.53] toX toY
     vwire metal2 $fromX $turnY [expr {$fromY + 0.15}] 0.28
-    if {$layer eq "metal2"} {
-        hwire metal2 $fromX $toX $turnY
-        vwire metal2 $toX $toY $turnY
-        via metal2 metal3 $toX $toY
-    } else {
-        via metal2 metal3 $fromX $turnY
-        hwire metal3 $fromX $toX $turnY
-        via metal3 metal4 $toX $turnY
-        vwire metal4 $toX $toY $turnY
-        via metal3 metal4 $toX $toY
-    }
+    hwire metal2 $fromX $toX $turnY
+    vwire metal2 $toX $toY $turnY
+    via metal2 metal3 $toX $toY
 }
 
 # reference from the top edge
@@ -267,11 +260,16 @@ lassign [at pfd 26.21 8.92] refX refY
 vwire metal2 $refX [expr {$refY - 0.15}] [expr {$height - 0.15}]
 pin ref metal2 [expr {$refX - 0.15}] [expr {$height - 0.6}] [expr {$refX + 0.15}] $height input signal
 
-# loop setting from the top edge down to the pump in metal4, over the detector
+# loop setting from the top edge down to the pump in metal4, right of the detector, and
+# over the straps to the pump's pin, so that it runs along none of the detector's wires
 lassign [at cp 99.1 18.53] bwX bwY
+lassign [at pfd 36.2 0.0] pfdRight
+set bwDownX [expr {$pfdRight + 2.0}]
 via metal3 metal4 $bwX $bwY
-vwire metal4 $bwX $bwY [expr {$height - 0.15}]
-pin bw metal4 [expr {$bwX - 0.15}] [expr {$height - 0.6}] [expr {$bwX + 0.15}] $height input signal
+vwire metal4 $bwX $bwY $vddStrapY
+hwire metal4 $bwX $bwDownX $vddStrapY
+vwire metal4 $bwDownX $vddStrapY [expr {$height - 0.15}]
+pin bw metal4 [expr {$bwDownX - 0.15}] [expr {$height - 0.6}] [expr {$bwDownX + 0.15}] $height input signal
 
 # ring supplies: vss down to its strap, vdd from the left end of its rail
 foreach x {1.0 20.0} {

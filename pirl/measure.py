@@ -272,8 +272,10 @@ def high_pulses(time, value, threshold):
     return pulses
 
 
-def mean_width(time, value, threshold):
-    pulses = high_pulses(time, value, threshold)
+def mean_width(time, value, threshold, start=None, stop=None):
+    """Mean width of the complete pulses above threshold, of those that rise in [start, stop] where given."""
+    pulses = [(rise, fall) for rise, fall in high_pulses(time, value, threshold)
+              if (start is None or rise >= start) and (stop is None or rise <= stop)]
     if not pulses:
         raise MeasurementError("no complete pulse")
     return float(np.mean([fall - rise for rise, fall in pulses]))
@@ -335,6 +337,20 @@ def wrong_sign(offsets, charges, beyond=25e-12):
     offsets, charges = _sorted_curve(offsets, charges)
     outside = np.abs(offsets) >= beyond * (1 - 1e-9)
     return int(np.sum(outside & (np.sign(charges) != np.sign(offsets))))
+
+
+def resample(offsets, charges, at, reach):
+    """The charge curve read at the offsets in at, by straight lines between its points, the end
+    segments carried on by at most reach past the outermost points."""
+    offsets, charges = _sorted_curve(offsets, charges)
+    at = np.asarray(at, dtype=float)
+    if at.min() < offsets[0] - reach or at.max() > offsets[-1] + reach:
+        raise MeasurementError(f"the curve's points do not come within {reach:.3g} of its ends")
+    values = np.interp(at, offsets, charges)
+    for end, inner, outside in ((0, 1, at < offsets[0]), (-1, -2, at > offsets[-1])):
+        slope = (charges[end] - charges[inner]) / (offsets[end] - offsets[inner])
+        values[outside] = charges[end] + slope * (at[outside] - offsets[end])
+    return values
 
 
 def zero_crossing(offsets, charges):

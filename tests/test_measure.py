@@ -224,6 +224,17 @@ def test_updown_offset_of_known_pulses():
     assert measure.mean_width(columns["time"], columns["v(dn)"], VDD / 2) == pytest.approx(200e-12, abs=1e-15)
 
 
+def test_mean_width_counts_only_pulses_that_rise_in_the_window():
+    time = np.linspace(0, 40e-9, 40001)
+    level = np.zeros_like(time)
+    for rise, width in ((1e-9, 20e-12), (20e-9, 180e-12), (30e-9, 190e-12)):
+        level[(time >= rise) & (time < rise + width)] = VDD
+    assert measure.mean_width(time, level, VDD / 2, 15e-9, 35e-9) == pytest.approx(185e-12, abs=2e-12)
+    assert measure.mean_width(time, level, VDD / 2) == pytest.approx(130e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        measure.mean_width(time, level, VDD / 2, 35e-9, 40e-9)
+
+
 # net charge curve
 
 OFFSETS = np.array([-100, -75, -50, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 50, 75, 100]) * 1e-12
@@ -278,6 +289,27 @@ def test_slope_ratio_takes_the_smaller_side():
     charges = np.where((OFFSETS < 0) & (OFFSETS >= -10e-12), ICP * 0.1 * OFFSETS, charges)
     assert measure.slope_ratio(OFFSETS, charges) == pytest.approx(0.2, rel=1e-6)
     assert measure.slope_ratio(-OFFSETS, -charges) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_resample_reads_a_line_at_the_nominal_offsets():
+    drift = 0.1e-12 * np.arange(len(OFFSETS)) - 1.2e-12
+    lags = OFFSETS + drift
+    charges = ICP * (lags + 7e-12)
+    assert measure.resample(lags, charges, OFFSETS, 2.5e-12) == pytest.approx(ICP * (OFFSETS + 7e-12), abs=1e-22)
+
+
+def test_resample_reads_between_points_of_a_bent_curve():
+    lags = np.array([-100, -51, 0, 52, 100]) * 1e-12
+    charges = np.array([-4.0, -1.0, 0.0, 2.0, 3.0]) * 1e-15
+    read = measure.resample(lags, charges, np.array([-102, -50, 26, 101]) * 1e-12, 2.5e-12)
+    expected = np.array([-4.0 - 2 * 3.0 / 49, -1.0 + 1 / 51, 1.0, 3.0 + 1 / 48]) * 1e-15
+    assert read == pytest.approx(expected, abs=1e-21)
+
+
+def test_resample_refuses_to_reach_far_past_the_ends():
+    lags = OFFSETS * 0.9
+    with pytest.raises(measure.MeasurementError):
+        measure.resample(lags, ICP * lags, OFFSETS, 2.5e-12)
 
 
 def test_zero_crossing_of_offset_curve():
