@@ -551,7 +551,7 @@ Plots
 
 Every plot below is drawn by scripts/figures.py from the CI run of commit b33dd3e named in its
 title. The macro's picture ("Macro") is drawn by scripts/layout_png.py from the GDS of `make
-layout` at commit 1a3fd72, whose layout is that of the ext run.
+layout` at commit 9e50ea3, whose layout is that of the ext run.
 
 The tuning curves of the loaded ring at the three corners, from the model testbench's sweep
 (100 mV steps, and 20 mV steps around each corner's lock), with the tuning rows' bounds:

@@ -442,26 +442,28 @@ CI over its aim with the mode testbench
    faults' cores are signoff's; the CI time that remains is in "Design review" (L1).
 
 Loop runs stopped at their time limit in CI
-   In the first CI run with the macro's deadzone testbench (a clean clone of commit 95e2213), every
+   The commits of the tries below did not land; their tree landed as one commit, after the CI
+   submitted on it had failed (next note). In the first CI run with the macro's deadzone
+   testbench, every
    configuration ran its benches on all 8 cores, so about sixteen ngspice runs shared them. The
    three loop runs of pirl.toml and the macro's loop at tt, which took 27 to 31 minutes a corner
    before, were stopped by signoff at their 60 minutes; the run was stopped after the macro's
-   configuration had failed (64 min). Commit 2c41568 gave pirl.toml 6 cores, macro.toml 4 and each
+   configuration had failed (64 min). The next try gave pirl.toml 6 cores, macro.toml 4 and each
    of the others one, and its CI did not end within the 7200 s that CI allows: signoff starts the
    mode testbench's runs only when a core is free beside the loop runs, and with six cores none had
    started 27 minutes in. The macro's deadzone testbench also swept each setting twice on the flat
-   extraction, and 460 ns of a sweep took 318 s alone on one core. Commit 49bf02d swept each
+   extraction, and 460 ns of a sweep took 318 s alone on one core. A third try swept each
    setting once, read at the lags it measures (fb within 2.5 ps of each offset), and gave pirl.toml
    all 8 cores again. In its CI (macro.toml 4 cores, the others one) the loop runs of pirl and the
    macro again stopped at 60 minutes, and the macro's deadzone run at ff_hot at its 60, because the
    three deadzone runs on the flat extraction (55 to 60 minutes each there) and the detector's three
    runs one after another on one core (54 minutes) shared the cores with the loop runs throughout.
-   Commit 210287d gave macro.toml 2 cores (its loop and one deadzone run at a time) and the others
+   A fourth try gave macro.toml 2 cores (its loop and one deadzone run at a time) and the others
    all 8, and the loop runs of pirl and the macro again stopped at 60 minutes, with about 2800 s
    of processor time each: with the flat extraction's runs beside them each run went slower for
    the same processor time, while the same macro run alone took 36 s against 39 s that morning.
    make check now runs every configuration but the macro's side by side, and the macro's alone
-   after them, and the macro's deadzone runs 90 minutes. The CI of b44b42f, so arranged, was
+   after them, and the macro's deadzone runs 90 minutes. The CI so arranged was
    stopped after 3259 s of its loop runs, which had used about 2950 s of processor time and had
    not ended. A 600 ns piece of the loop at tt took 470 s alone, four such runs side by side, and
    the same within 5% with the detector and the pump of the landed macro in place of today's, so a
@@ -472,7 +474,7 @@ Loop runs stopped at their time limit in CI
    On the evening of 2026-12-25 a 200 ns piece of the tt loop took 94 s alone here, 106 s with two
    side by side, 131 to 134 s with four and 169 to 225 s with eight, and the whole tt loop took
    1708 s beside one other run: with the cores full, a run takes about twice its time alone. The
-   CI of febb7b1 ran all five configurations side by side from the start, pirl.toml with 10 runs
+   next CI ran all five configurations side by side from the start, pirl.toml with 10 runs
    at a time, and the PFD fault in detector.toml, where its three runs went side by side (its
    faults check 944 s). The loop runs of pirl and the macro were again stopped at 60 minutes,
    after 2050 to 2065 s of processor time, and the run was stopped at 62 min 48 s. A largest step
@@ -480,9 +482,22 @@ Loop runs stopped at their time limit in CI
    to 0.2323 mV and the phase offset from 10.28 to 13.59 ps, so the loop keeps its 10 ps. The loop
    and the macro's deadzone runs now stop after 120 minutes and the mode runs after 100, a
    time-out for a run that hangs rather than a bound on a run beside the others.
-   The CI of b33dd3e, so set, passed in 1 h 30 min 57 s, every configuration SIGNOFF PASS: its
-   loop runs took 4728 to 4811 s a corner and the macro's loop 4800 s ("Design review", Run
-   times).
+   The local CI so set passed in 1 h 30 min 57 s on 2026-12-25, every configuration SIGNOFF
+   PASS: its loop runs took 4728 to 4811 s a corner and the macro's loop 4800 s.
+
+Deadzone runs at the default time-out in the submitted CI
+   The CI submitted on that tree failed (exit 2 after 5660 s), though the local CI of the same
+   tree had passed. Only the last lines of its output are on record: vco's SIGNOFF PASS and the
+   wall times of the five configurations (pirl 5536 s, macro 5028 s, detector 2157 s, pump
+   413 s), so the check that failed is not named there. The local CI of the recovered tree
+   (commit d552004, started on 2026-12-25) gave every deadzone figure of the earlier local run to
+   the last digit, so the figures do not move from run to run; the run times do. In the
+   passing local CI, pirl.toml's deadzone testbench, which had signoff's default 30 minutes a run,
+   took 1735, 1667 and 1772 s at tt, ss_cold and ff_hot, and the submitted run's configurations
+   took 4 to 11% longer than in that CI, enough to carry a run past 1800 s. In the CI of d552004,
+   on a faster day, the same runs took 914 to 947 s and the loop runs 2436 to 2508 s. The
+   deadzone testbenches of pirl.toml and detector.toml now have 60 minutes a run, a time-out
+   for a run that hangs, as the loop, mode and macro testbenches have.
 
 Phase of ref while fb was timed
    The macro's deadzone testbench first timed fb with ref at the phase that the release of the

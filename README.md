@@ -139,7 +139,7 @@ corner's locked vctrl in both settings. The macro's deadzone testbench holds vct
 port and slides fb through ref over one sweep a setting (design failures, "Dead-zone sign of the
 drawn macro"). The phase offsets at lock on the macro come from one more run:
 
-- **macro-offsets**: `make macro-offsets JOBS=3` on commit 1a3fd72, whose netlists are those of
+- **macro-offsets**: `make macro-offsets JOBS=3` on commit 9e50ea3, whose netlists are those of
   the ext run: the mode testbench on the macro's flat extraction.
 
 Offsets in ps, positive where fb lags ref; a zero crossing is where the loop settles:
