@@ -162,7 +162,7 @@ resistors and capacitors low). The other combinations of the ranges (the crossin
 Performance
 -----------
 
-Every figure below names its run. "ext" is the CI run of commit b33dd3e on 2026-12-25 (`.ci/run`
+Every figure below names its run. "ext" is the CI run of commit 1f38898 on 2026-12-26 (`.ci/run`
 on a clean clone with an empty HOME, SIGNOFF PASS for every configuration), in which every block is
 its extracted layout with capacitance, the divider its routed layout, and the kit's cells in the
 testbenches are extracted from the kit's layouts. "macro" is signoff/macro.toml in that run, on the
@@ -549,7 +549,7 @@ and 4.16 ps rms in the narrow one at tt, ss_cold and ff_hot (mean of 20 seeds, "
 Plots
 -----
 
-Every plot below is drawn by scripts/figures.py from the CI run of commit b33dd3e named in its
+Every plot below is drawn by scripts/figures.py from the CI run of commit 1f38898 named in its
 title. The macro's picture ("Macro") is drawn by scripts/layout_png.py from the GDS of `make
 layout` at commit 9e50ea3, whose layout is that of the ext run.
 

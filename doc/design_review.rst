@@ -218,7 +218,7 @@ drawn.
        clkbuf_8 of the clock tree, the buf_2 on rst_n, the buf_4 on fb and the resized a21oi_2. The
        loop, LVS and the gate-level reset test use that netlist, and the flow testbench times the
        same routed result instead of running the flow again.
-     - macro.toml's LVS (match, CI run of b33dd3e); divider_reset on the flow's netlist (divider
+     - macro.toml's LVS (match, CI run of 1f38898); divider_reset on the flow's netlist (divider
        testbench, 0 unknown outputs, same run); the flow testbench's rows on the build's result
    * - M4
      - Once pfd is drawn, pirl.toml simulates its extracted GDS, so the planted PFD fault, which
@@ -228,7 +228,7 @@ drawn.
        patched drawing still matches the patched schematic in LVS, and its build remakes
        build/layout/pfd.gds alone (`make -B build/layout/pfd.gds`).
      - the faults check of signoff/detector.toml (deadzone_sign failed under the fault, CI run of
-       b33dd3e)
+       1f38898)
    * - M5
      - A mode testbench from power-up through both switches would take about 21 minutes a corner
        and bring CI to 75 to 80 minutes.
@@ -265,9 +265,10 @@ datasheet as built).
        instead of an 800 ns transient (the same currents to five digits, the same pump_mc figures
        to four). The PFD fault runs in detector.toml, where its three deadzone runs go side by
        side, and pirl.toml takes 10 runs at a time so that its mode runs start sooner. Not met: the
-       CI run of b33dd3e, with the macro's deadzone testbench beside the rest, took 1 h 30 min 57 s
-       (55 min 46 s for 8070073 the day before). signoff/pirl.toml took 5337 s of it. On that day
-       a run took about twice its time alone with the cores full, and a loop run about 80 minutes.
+       CI run of 1f38898, with the macro's deadzone testbench beside the rest, took 1 h 2 min 44 s
+       (55 min 46 s for 8070073 on 2026-12-24, 1 h 30 min 57 s for a local CI on the slower
+       2026-12-25). signoff/pirl.toml took 3646 s of it. With the cores full a run takes about
+       twice its time alone, and a loop run 50 to 54 minutes.
        signoff starts pirl.toml's runs in the order of the specification's rows, which puts the
        mode runs last, and runs the faults after every other check.
      - CI wall time and each configuration's time, below (open, with its causes)
@@ -321,7 +322,7 @@ A simulation of the landed macro's flat extraction with vctrl held found the fai
 Run times
 ---------
 
-Measured in one run: `.ci/run` on a clean clone of commit b33dd3e on 2026-12-25 with an empty HOME,
+Measured in one run: `.ci/run` on a clean clone of commit 1f38898 on 2026-12-26 with an empty HOME,
 on this machine's 8 cores. `make check` built the divider (its flow), the layouts and the model,
 ran pytest, and then ran signoff on signoff/pirl.toml (10 runs at a time), detector.toml,
 macro.toml, pump.toml and vco.toml side by side; signoff ran each configuration's benches side by
@@ -329,7 +330,7 @@ side, each ngspice run on one thread (``set num_threads=1``). A run's time is re
 files for that corner, from the write of its first file to the last write of its log, and includes
 the time it shared the cores with the other runs. Every block is its extracted layout (capacitance
 only) in every run, and the macro's loop and deadzone testbenches run on the flat extraction of
-the whole macro. Nothing else ran beside CI.
+the whole macro. Nothing else ran beside CI but a process listing every 30 s.
 
 .. list-table::
    :header-rows: 1
@@ -339,40 +340,40 @@ the whole macro. Nothing else ran beside CI.
      - Time
    * - loop testbench at tt, ss_cold and ff_hot (3.01 us from power-up)
      - extracted blocks and divider
-     - 4792 s, 4728 s and 4811 s, from the start
+     - 3131 s, 2974 s and 3227 s, from the start
    * - mode testbench at tt, ss_cold and ff_hot
      - extracted blocks and divider
-     - 3990 s, 3685 s and 3795 s, started at 595 to 997 s
+     - 2520 s, 2262 s and 2222 s, started at 475 to 807 s
    * - deadzone testbench at tt, ss_cold and ff_hot (pirl.toml, both settings)
      - extracted blocks
-     - 1735 s, 1667 s and 1772 s
+     - 1243 s, 1177 s and 1227 s
    * - deadzone testbench of detector.toml (wide), and the PFD fault's runs of it
      - extracted blocks
-     - 930 s, 867 s and 981 s; the fault's 959 s, 908 s and 1026 s, side by side
+     - 675 s, 638 s and 743 s; the fault's 652 s, 630 s and 715 s, side by side
    * - model testbench at tt, ss_cold and ff_hot
      - extracted blocks
-     - 461 s, 414 s and 475 s
+     - 374 s, 298 s and 362 s
    * - pump_mc, 30 samples
      - extracted blocks
-     - 80 s each on average, 450 s from the first start to the last end
+     - 66 s each on average, 373 s from the first start to the last end
    * - macro's loop at tt and its deadzone testbench at tt, ss_cold and ff_hot
      - the macro's flat extraction
-     - 4800 s; 2955 s, 2794 s and 3028 s
+     - 3076 s; 2013 s, 2023 s and 2101 s
    * - spec and faults checks of signoff/pirl.toml
      - extracted
-     - 4824 s and 513 s, as signoff reported them; the filter fault's model runs took 171 to 325 s
+     - 3236 s and 409 s, as signoff reported them; the filter fault's model runs took 124 to 275 s
        a corner
    * - signoff/pirl.toml, macro.toml, detector.toml, pump.toml and vco.toml, each as a whole
        (`make check`'s build/check/NAME.time)
      - extracted; the macro flat
-     - 5337 s, 4818 s, 2041 s, 371 s and 36 s, side by side
+     - 3646 s, 3093 s, 1488 s, 350 s and 32 s, side by side
    * - whole CI (``.ci/run``: packages, the divider's flow, layouts, model, pytest, five signoff runs
        side by side, pending list)
      - extracted
-     - 1 h 30 min 57 s wall time (``/usr/bin/time``), over R6's 55 minutes and the aim of 30 (L1)
+     - 1 h 2 min 44 s wall time (``/usr/bin/time``), over R6's 55 minutes and the aim of 30 (L1)
 
-On this machine that day a 200 ns piece of the tt loop took 94 s alone, 106 s with two side by
-side, 131 to 134 s with four and 169 to 225 s with eight, and the whole tt loop 1708 s beside one
-other run: with the cores full each run took about twice its time alone, and the long runs of
+On this machine on 2026-12-25 a 200 ns piece of the tt loop took 94 s alone, 106 s with two side
+by side, 131 to 134 s with four and 169 to 225 s with eight, and the whole tt loop 1708 s beside
+one other run: with the cores full each run took about twice its time alone, and the long runs of
 pirl.toml and macro.toml, which start together, set the CI time (design failures, "Loop runs
 stopped at their time limit in CI").

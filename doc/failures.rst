@@ -497,7 +497,8 @@ Deadzone runs at the default time-out in the submitted CI
    took 4 to 11% longer than in that CI, enough to carry a run past 1800 s. In the CI of d552004,
    on a faster day, the same runs took 914 to 947 s and the loop runs 2436 to 2508 s. The
    deadzone testbenches of pirl.toml and detector.toml now have 60 minutes a run, a time-out
-   for a run that hangs, as the loop, mode and macro testbenches have.
+   for a run that hangs, as the loop, mode and macro testbenches have. The CI of 1f38898, so set,
+   passed in 1 h 2 min 44 s, its blocks' deadzone runs taking 1177 to 1243 s a corner.
 
 Phase of ref while fb was timed
    The macro's deadzone testbench first timed fb with ref at the phase that the release of the
