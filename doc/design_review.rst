@@ -267,8 +267,8 @@ datasheet as built).
        side, and pirl.toml takes 10 runs at a time so that its mode runs start sooner. Not met: the
        CI run of 1f38898, with the macro's deadzone testbench beside the rest, took 1 h 2 min 44 s
        (55 min 46 s for 8070073 on 2026-12-24, 1 h 30 min 57 s for a local CI on the slower
-       2026-12-25). signoff/pirl.toml took 3646 s of it. With the cores full a run takes about
-       twice its time alone, and a loop run 50 to 54 minutes.
+       2026-12-25). signoff/pirl.toml took 3646 s of it, and a loop run 50 to 54 minutes; with the
+       cores full a run took about twice its time alone in a measurement of 2026-12-25.
        signoff starts pirl.toml's runs in the order of the specification's rows, which puts the
        mode runs last, and runs the faults after every other check.
      - CI wall time and each configuration's time, below (open, with its causes)

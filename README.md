@@ -217,16 +217,17 @@ JOBS=2` on 23df83d, with cp, lf and vco drawn and the rest schematics): the loop
 1920 ns and every block row is met in both settings at all four.
 
 Run times of the CI run, on this machine's 8 cores with each ngspice run on one thread: the whole
-of `.ci/run` took 1 h 2 min 44 s of wall time, within CI's 2 hours but over the aim of 30
-minutes, and "Design review" (L1) keeps it open with its causes. signoff/pirl.toml took 3646 s,
-macro.toml 3093 s, detector.toml 1488 s, pump.toml 350 s and vco.toml 32 s, side by side; pirl's
-spec check took 3236 s and its faults check 409 s. Each run shared the cores with the others (with the
-cores full a run took about twice its time alone in a measurement of 2026-12-25): the loop testbench took 2974 to 3227 s a corner, the mode testbench 2222 to 2520 s, the
-blocks' deadzone testbench 1177 to 1243 s, the macro's loop on its flat extraction 3076 s and its
-deadzone testbench 2013 to 2101 s a corner. Run times vary from day to day on this machine (the loop
-took 4728 to 4811 s a corner in a local CI of 2026-12-25), so each long testbench has a time-out
-well past its run: 120 minutes for the loops and the macro's deadzone testbench, 100 for
-the mode testbench and 60 for the blocks' deadzone testbenches.
+of `.ci/run` took 1 h 2 min 44 s of wall time, within CI's 2 hours but over the aim of 30 minutes,
+and "Design review" (L1) keeps it open with its causes. signoff/pirl.toml took 3646 s, macro.toml
+3093 s, detector.toml 1488 s, pump.toml 350 s and vco.toml 32 s, side by side; pirl's spec check
+took 3236 s and its faults check 409 s. Each run shared the cores with the others (with the cores
+full a run took about twice its time alone in a measurement of 2026-12-25): the loop testbench took
+2974 to 3227 s a corner, the mode testbench 2222 to 2520 s, the blocks' deadzone testbench 1177 to
+1243 s, the macro's loop on its flat extraction 3076 s and its deadzone testbench 2013 to 2101 s a
+corner. Run times vary from day to day on this machine (the loop took 4728 to 4811 s a corner in a
+local CI of 2026-12-25), so each long testbench has a time-out well past its run: 120 minutes for
+the loops and the macro's deadzone testbench, 100 for the mode testbench and 60 for the blocks'
+deadzone testbenches.
 
 signoff/pending holds one item of this design, with a reason that starts with 'tool:': signoff's
 faults check takes no goal, so the planted model fault is caught by tests/test_model.py in place of
